@@ -1,0 +1,23 @@
+* noise bench: input-referred noise of the follower
+.include ../netlist/teak_buffer.spice
+
+* supplies
+vdd vdd 0 {vdd}
+vpd pd 0 0
+
+* follower at 1.0 V; the 1 kOhm source is made noiseless so that
+* only the buffer's own noise is referred to its input
+vsrc src 0 dc 1.0 ac 1
+rsrc src in 1k noisy=0
+xdut vdd 0 in out out pd teak_buffer
+cload out 0 2p
+
+.control
+noise v(out) vsrc lin 1 100k 100k
+let en_100k_nv = 1e9*inoise_spectrum
+print en_100k_nv
+noise v(out) vsrc lin 1 1k 1k
+let en_1k_nv = 1e9*inoise_spectrum
+print en_1k_nv
+.endc
+.end

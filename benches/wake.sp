@@ -1,0 +1,49 @@
+* wake bench: follower after the release of power-down
+.include ../netlist/teak_buffer.spice
+
+* supply ramps from zero with pd high; pd falls at 20 us with a 1 ns edge
+vdd vdd 0 pwl(0 0 1u {vdd})
+vpd pd 0 pwl(0 0 1u {vdd} 20u {vdd} 20.001u 0)
+
+* follower held at 1.0 V
+vsrc src 0 1.0
+rsrc src in 1k
+xdut vdd 0 in out out pd teak_buffer
+cload out 0 2p
+
+.control
+save v(out) @m.xdut.xref.xmsu.msky130_fd_pr__nfet_01v8[id] @m.xdut.xref.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
+tran 10n 60u 0 20n uic
+let t_release = 20.0005u
+
+* reference current just before release
+meas tran i_ref avg @m.xdut.xref.xmn1.msky130_fd_pr__nfet_01v8_lvt[id] from=19u to=20u
+let i_ref_off_na = 1e9*abs(i_ref)
+print i_ref_off_na
+
+* final value over the last microsecond
+meas tran v_final avg v(out) from=59u to=60u
+let off_mv = 1000*(v_final - 1.0)
+print off_mv
+
+* last sample outside 1 % of the final value
+let outside = abs(v(out) - v_final) gt 0.01*v_final
+let t_last = vecmax(time*outside)
+let t_ready_s = t_last - t_release
+if t_ready_s lt 0
+  let t_ready_s = 0
+end
+
+* largest start-up device current from 10 us after release
+let late = time ge t_release + 10u
+let i_su_ua = 1e6*vecmax(abs(@m.xdut.xref.xmsu.msky130_fd_pr__nfet_01v8[id])*late)
+
+* report only a true restart from the zero-current state that ends within 10 mV of in
+if abs(off_mv) lt 10 and i_ref_off_na lt 10
+  let t_ready_us = 1e6*t_ready_s
+  print t_ready_us i_su_ua
+else
+  echo "wake: reference not at zero before release or out ends over 10 mV from in, no figures"
+end
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Teak-Buffer design tools."""
