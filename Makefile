@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim tables pytest signoff test clean
+.PHONY: sim tables pytest signoff test crossings clean
 
 # follower step at typical, with its plot
 sim:
@@ -27,6 +27,16 @@ signoff:
 	@cat signoff/pending
 
 test: tables pytest signoff
+
+# crossings outside CI; results go into notes/crossings.md by hand
+CROSSINGS := ss_rclow_hot ff_rchigh_cold ff_hot_lv ff_hot_hv sf_hot_hv sf_tt fs_tt
+crossings:
+	@mkdir -p build
+	@status=0; for corner in $(CROSSINGS); do \
+		for bench in loop step startup wake pd; do \
+			signoff sim crossings/teak_buffer.toml $$bench --corner $$corner || status=1; \
+		done; \
+	done > build/crossings.log 2>&1; cat build/crossings.log; exit $$status
 
 clean:
 	rm -rf build
