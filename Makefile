@@ -3,12 +3,18 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim tables pytest signoff test crossings clean
+.PHONY: sim plots tables pytest signoff test crossings clean
 
 # follower step at typical, with its plot
 sim:
 	signoff sim signoff/teak_buffer.toml step --corner tt
-	$(PYTHON) tools/plot_step.py build/signoff/teak_buffer.sim.step/spec/step/tt/step_out.txt build/step_tt.png
+	$(PYTHON) tools/plots.py step build/signoff/teak_buffer.sim.step/spec/step/tt/step_out.txt build/step_tt.png
+
+# plots for the datasheet, from typical runs on the schematic
+plots: sim
+	signoff sim signoff/teak_buffer.toml loop --corner tt
+	$(PYTHON) tools/plots.py loop build/signoff/teak_buffer.sim.loop/spec/loop/tt/loop_mid.txt docs/loop_tt.png
+	cp build/step_tt.png docs/step_tt.png
 
 # gm/ID and intrinsic-gain tables
 tables:

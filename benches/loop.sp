@@ -66,6 +66,7 @@ let db_hi = db(t_hi)
 let ph_lo = 180/pi*cph(t_lo)
 let ph_mid = 180/pi*cph(t_mid)
 let ph_hi = 180/pi*cph(t_hi)
+wrdata loop_mid.txt db_mid ph_mid
 
 meas ac ugf_lo when db_lo=0 fall=1
 meas ac ugf_mid when db_mid=0 fall=1

@@ -1,16 +1,16 @@
-* Teak-Buffer bias reference
-* Constant-gm (beta-multiplier) reference, 4 uA a branch, 6 uA sourced at iref.
-* pd high: zero-current state, start-up sense held off; pdb = not pd.
+* teak_bref bias reference
 
 .subckt teak_bref vdd vss pd pdb iref
 
 * pmos mirror, diode on the resistor side
+* pfet_01v8_lvt tt 27C L=4 gm/ID 8.7: 0.24 uA/um, gm/gds 340
 xmp2a mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit, 2 uA: L=4 for ro, W/L=2 keeps Vsg near 0.67 V
 xmp2b mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit, as xmp2a
 xmp1a bias mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit, 1:1 with xmp2 for equal branches
 xmp1b bias mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit, as xmp1a
 
 * nmos pair, K = 8
+* nfet_01v8_lvt tt 27C L=2 gm/ID 14: 0.97 uA/um, gm/gds 137
 xmn1 bias bias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit: gm/ID 14 at 4 uA, L=2 for leakage
 xmn2a mirror bias resistor_top vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit, 8 of them for K = 8
 xmn2b mirror bias resistor_top vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit of K = 8

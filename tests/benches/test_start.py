@@ -1,0 +1,60 @@
+"""Startup and wake bench measures on a stand-in with a known start."""
+
+import math
+
+import pytest
+
+from tests.benches.deck import run
+
+TAU = 2e-6
+READY = TAU * math.log(100)
+NOMINAL = dict(gate_off=0, out_shift=0)
+
+
+def test_startup_after_short_ramp(tmp_path):
+    figures, _ = run("startup.sp", "start_stand_in.spice", tmp_path, tramp="1u",
+                     big_start="2u", big_end="8u", late_start="30u", late_end="35u", **NOMINAL)
+    powered = 1e-6 * 1.7 / 1.8
+    assert figures["t_ready_us"] == pytest.approx(1e6 * (powered + READY - 1e-6), abs=0.05)
+    assert figures["i_su_ua"] == pytest.approx(2.0, rel=0.02)
+
+
+def test_startup_after_long_ramp(tmp_path):
+    figures, _ = run("startup.sp", "start_stand_in.spice", tmp_path, tramp="100u",
+                     big_start="20u", big_end="80u", late_start="120u", late_end="125u", **NOMINAL)
+    powered = 100e-6 * 1.7 / 1.8
+    assert figures["t_ready_us"] == pytest.approx(1e6 * (powered + READY - 100e-6), abs=0.05)
+    assert figures["i_su_ua"] == pytest.approx(2.0, rel=0.02)
+
+
+def test_startup_ready_before_ramp_end_reads_zero(tmp_path):
+    figures, _ = run("startup.sp", "start_stand_in.spice", tmp_path, tramp="200u",
+                     big_start="20u", big_end="80u", late_start="220u", late_end="225u", **NOMINAL)
+    assert figures["t_ready_us"] == 0
+    assert figures["i_su_ua"] == pytest.approx(2.0, rel=0.02)
+
+
+def test_startup_off_target_gives_no_figures(tmp_path):
+    figures, log = run("startup.sp", "start_stand_in.spice", tmp_path, tramp="1u",
+                       big_start="2u", big_end="8u", late_start="30u", late_end="35u",
+                       gate_off=0, out_shift=0.02)
+    assert figures["off_mv"] == pytest.approx(20, abs=0.1)
+    assert not {"t_ready_us", "i_su_ua"} & figures.keys()
+    assert "no figures" in log
+
+
+def test_wake(tmp_path):
+    figures, _ = run("wake.sp", "start_stand_in.spice", tmp_path,
+                     big_start="22u", big_end="28u", late_start="35u", late_end="40u", **NOMINAL)
+    assert figures["i_ref_off_na"] < 0.01
+    assert figures["t_ready_us"] == pytest.approx(1e6 * READY, abs=0.05)
+    assert figures["i_su_ua"] == pytest.approx(2.0, rel=0.02)
+
+
+def test_wake_from_a_running_reference_gives_no_figures(tmp_path):
+    figures, log = run("wake.sp", "start_stand_in.spice", tmp_path,
+                       big_start="22u", big_end="28u", late_start="35u", late_end="40u",
+                       gate_off=0.5316, out_shift=0)
+    assert figures["i_ref_off_na"] == pytest.approx(50, rel=0.02)
+    assert not {"t_ready_us", "i_su_ua"} & figures.keys()
+    assert "no figures" in log

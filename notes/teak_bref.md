@@ -32,7 +32,7 @@ A pull-up length of 20 um fails the BSIM parameter check at ss (Pclm < 0, bin
 
 ## Benches
 
-These are scratch ngspice decks in `/work/runs/bref/` (outside the repository),
+These are scratch ngspice decks in `/work/runs/bref/`, outside the repository and not kept,
 written by `run.py`, `repeat.py` and `extra.py`. Each deck includes the kit's
 corner files directly (`parameters_fet_*`, `parameters_res_*`,
 `parameters_cap_*`, `models_global`, `models_fet`, `models_resistors`,
@@ -148,6 +148,9 @@ every corner. iref runs at 14 to 33 uA.
   after the ramp ends.
 
 ## Whole buffer, project benches (scratch, `/work/runs/bref/top/`)
+
+These ran with the first-cut teak_bcas, teak_ota and teak_cs, before the
+cascode change in notes/failures.md. The CI run (README) supersedes them.
 
 | corner | wake t_ready | wake i_su | startup 1 us t_ready | startup 100 us t_ready | pd idd |
 | --- | --- | --- | --- | --- | --- |

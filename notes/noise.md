@@ -1,0 +1,16 @@
+# Noise bench checks
+
+`benches/noise.sp` refers the follower's output noise to its input with
+`.noise`. The 1 kOhm source resistor is marked `noisy=0`, so the figure is the
+buffer's own noise.
+
+A scratch `.noise` run at tt, 100 kHz, with the per-device summary (same deck
+plus `setplot noise2` and `print all`; not kept) showed:
+
+- every `res_high_po` body and head (xrf and xrb in teak_bcas, xrz in
+  teak_cs, xr in teak_bref) has a nonzero thermal contribution, so the poly
+  resistors make noise in ngspice as they should;
+- no contribution from the source resistor.
+
+The CI run reads 19.5 nV/rtHz at 100 kHz at tt and 25.8 at ss_hot, against the
+30 nV/rtHz stretch row.
