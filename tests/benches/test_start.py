@@ -11,26 +11,17 @@ READY = TAU * math.log(100)
 NOMINAL = dict(gate_off=0, out_shift=0)
 
 
-def test_startup_after_short_ramp(tmp_path):
-    figures, _ = run("startup.sp", "start_stand_in.spice", tmp_path, tramp="1u",
-                     big_start="2u", big_end="8u", late_start="30u", late_end="35u", **NOMINAL)
-    powered = 1e-6 * 1.7 / 1.8
-    assert figures["t_ready_us"] == pytest.approx(1e6 * (powered + READY - 1e-6), abs=0.05)
-    assert figures["i_su_ua"] == pytest.approx(2.0, rel=0.02)
-
-
-def test_startup_after_long_ramp(tmp_path):
-    figures, _ = run("startup.sp", "start_stand_in.spice", tmp_path, tramp="100u",
-                     big_start="20u", big_end="80u", late_start="120u", late_end="125u", **NOMINAL)
-    powered = 100e-6 * 1.7 / 1.8
-    assert figures["t_ready_us"] == pytest.approx(1e6 * (powered + READY - 100e-6), abs=0.05)
-    assert figures["i_su_ua"] == pytest.approx(2.0, rel=0.02)
-
-
-def test_startup_ready_before_ramp_end_reads_zero(tmp_path):
-    figures, _ = run("startup.sp", "start_stand_in.spice", tmp_path, tramp="200u",
-                     big_start="20u", big_end="80u", late_start="220u", late_end="225u", **NOMINAL)
-    assert figures["t_ready_us"] == 0
+@pytest.mark.parametrize("tramp, pulses", [
+    (1e-6, dict(big_start="2u", big_end="8u", late_start="30u", late_end="35u")),
+    (100e-6, dict(big_start="20u", big_end="80u", late_start="120u", late_end="125u")),
+    (200e-6, dict(big_start="20u", big_end="80u", late_start="220u", late_end="225u")),
+])
+def test_startup(tmp_path, tramp, pulses):
+    figures, _ = run("startup.sp", "start_stand_in.spice", tmp_path, tramp=tramp, **pulses, **NOMINAL)
+    powered = tramp * 1.7 / 1.8
+    # ready before the ramp ends (200 us) reads zero
+    expected = max(0.0, 1e6 * (powered + READY - tramp))
+    assert figures["t_ready_us"] == pytest.approx(expected, abs=0.05)
     assert figures["i_su_ua"] == pytest.approx(2.0, rel=0.02)
 
 

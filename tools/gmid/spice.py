@@ -1,6 +1,5 @@
 """ngspice decks, runs and output parsing."""
 
-import math
 import re
 import subprocess
 from dataclasses import dataclass
@@ -9,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from tools.gmid.kit import Condition, Device
+from tools.gmid.table import finite_numbers
 
 # Device parameters read from the inner BSIM4 instance.
 QUANTITIES = ("id", "gm", "gds", "vth", "vdsat", "cgg", "cgso", "cgdo", "cgbo")
@@ -124,12 +124,7 @@ def read_wrdata(path: Path, names: list[str], points: int) -> dict[str, np.ndarr
         fields = line.split()
         if len(fields) != len(expected):
             raise SpiceError(f"{path}:{number}: {len(fields)} fields, expected {len(expected)}: {line!r}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise SpiceError(f"{path}:{number}: unparsed line {line!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise SpiceError(f"{path}:{number}: non-finite value in {line!r}")
+        values = finite_numbers(fields, f"{path}:{number}", SpiceError)
         rows.append(values)
     if len(rows) != points:
         raise SpiceError(f"{path}: {len(rows)} sweep points, expected {points}")

@@ -30,6 +30,17 @@ class TableError(ValueError):
     """Sweep data or a table file is inconsistent."""
 
 
+def finite_numbers(fields, where, error, kind="line"):
+    """Return fields as floats, or raise error for an unparsed or non-finite one."""
+    try:
+        values = [float(field) for field in fields]
+    except ValueError:
+        raise error(f"{where}: unparsed {kind} {' '.join(fields)!r}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise error(f"{where}: non-finite value in {' '.join(fields)!r}")
+    return values
+
+
 @dataclass
 class Curve:
     """One VGS sweep of one length at one VDS."""
@@ -126,12 +137,7 @@ def read_csv(path: Path) -> list[Curve]:
     for number, row in enumerate(rows[1:], start=2):
         if len(row) != len(COLUMNS):
             raise TableError(f"{path}:{number}: {len(row)} fields, expected {len(COLUMNS)}")
-        try:
-            values = [float(field) for field in row]
-        except ValueError:
-            raise TableError(f"{path}:{number}: unparsed row {row}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise TableError(f"{path}:{number}: non-finite value in {row}")
+        values = finite_numbers(row, f"{path}:{number}", TableError, "row")
         groups.setdefault((values[0], values[1]), []).append(values)
     if not groups:
         raise TableError(f"{path}: table has no rows")
