@@ -5,12 +5,12 @@
 * vbn: iref into one unit of the tail and load devices
 * nfet_01v8 tt 27C L=2 gm/ID 13: 1.35 uA/um, gm/gds 200
 xmb1 iref iref vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=2 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 ; unit, 6 uA
-xrf iref vbn vss sky130_fd_pr__res_high_po w=0.35 l=10 ; 10 kOhm, no DC current; with the gates on vbn filters the diode's noise above 10 MHz
+xrf iref vbn vss sky130_fd_pr__res_high_po w=0.35 l=10 ; 10 kOhm, no DC current; with the gates on vbn an estimated 10 MHz noise filter
 
 * vbpc: unit sink into a replica of xm5 below a poly resistor
 * the mirror's Vsd is iref R, which goes as 1/R like the mirror's overdrive
 xmb2 vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=2 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 ; unit, 6 uA
-xrb vdd rb vss sky130_fd_pr__res_high_po w=0.35 l=42 ; 40 kOhm: mirror Vsd 0.24 V at tt, sized between the mirror's and the cascode's Vdsat
+xrb vdd rb vss sky130_fd_pr__res_high_po w=0.35 l=42 ; 40 kOhm: mirror Vsd 0.26 V at tt, sized between the mirror's and the cascode's Vdsat
 xmb3 vbpc vbpc rb vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 ; xm5's current density and body bias, so Vsg equals Vsg(xm5)
 
 * power-down clamps, standard Vt
