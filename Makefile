@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim plots tables pytest signoff test crossings clean
+.PHONY: sim plots tables layout pytest signoff test crossings headroom clean
 
 # follower step at typical, with its plot
 sim:
@@ -20,6 +20,15 @@ plots: sim
 tables:
 	$(PYTHON) -m tools.gmid.sweep --out build/gmid
 
+# drawn blocks, into build/gds/
+LAYOUTS := layout/teak_ota.py layout/teak_cs.py
+layout:
+	@mkdir -p build/gds
+	@for script in $(LAYOUTS); do \
+		echo "== $$script"; \
+		$(PYTHON) $$script build/gds/$$(basename $$script .py).gds || exit 1; \
+	done
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
@@ -32,7 +41,7 @@ signoff:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: tables pytest signoff
+test: tables layout pytest signoff
 
 # crossings outside CI; results go into notes/crossings.md by hand
 CROSSINGS := ss_rclow_hot ff_rchigh_cold ff_hot_lv ff_hot_hv sf_hot_hv sf_tt fs_tt
@@ -43,6 +52,14 @@ crossings:
 			signoff sim crossings/teak_buffer.toml $$bench --corner $$corner || status=1; \
 		done; \
 	done > build/crossings.log 2>&1; cat build/crossings.log; exit $$status
+
+# least margin over Vdsat, schematic, outside CI; results go into notes/crossings.md by hand
+HEADROOM := tt ss_hot ss_cold ff_cold ss_rclow_hot ff_hot_lv
+headroom:
+	@status=0; for corner in $(HEADROOM); do \
+		signoff sim crossings/teak_buffer.toml headroom --corner $$corner --schematic || status=1; \
+		grep -h "least margin" build/signoff/teak_buffer_crossings.sim.headroom/spec/headroom/$$corner/run.log || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

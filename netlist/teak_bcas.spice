@@ -5,7 +5,8 @@
 * vbn: iref into one unit of the tail and load devices
 * nfet_01v8 tt 27C L=2 gm/ID 13: 1.35 uA/um, gm/gds 200
 xmb1 iref iref vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=2 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 ; unit, 6 uA
-xrf iref vbn vss sky130_fd_pr__res_high_po w=0.35 l=10 ; 10 kOhm, no DC current; with the gates on vbn an estimated 10 MHz noise filter
+xrf iref vbn vss sky130_fd_pr__res_high_po w=0.35 l=10 ; 10 kOhm: with the diode's 1/gm against xcb and the unit gates, a pole near 1.6 MHz on the diode's noise
+xcb vbn vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 ; 2.9 pF: holds vbn against the step's kick through the load and tail units' Cgd (schematic step, tt: 98 to 60 ns)
 
 * vbpc: unit sink into a replica of xm5 below a poly resistor
 * the mirror's Vsd is iref R, which goes as 1/R like the mirror's overdrive

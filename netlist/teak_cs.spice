@@ -3,8 +3,8 @@
 .subckt teak_cs vdd vss pdb o1 out vbn
 
 * common source
-* pfet_01v8_lvt tt 27C L=1 gm/ID 9.5: 0.87 uA/um, gm/gds 65, fT 0.31 GHz
-xm7 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=8 ad=17.4 as=21.75 pd=122.3 ps=152.9 ; 120 uA: gm 1.15 mS places p2 against the 2 pF load; L=1 for A2
+* pfet_01v8_lvt tt 27C L=1.5 gm/ID 7.5: 1.05 uA/um, gm/gds 114, fT 0.17 GHz
+xm7 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=116 l=1.5 nf=8 ad=16.82 as=21.03 pd=118.32 ps=147.9 ; 120 uA, gm 0.9 mS; L=1.5 for A2 at out = 1.1 V; W/L near xm3's density times 2 I7 / Itail, so o1 sits near nd
 
 * current-source load, twenty units copying iref
 * nfet_01v8 tt 27C L=2 gm/ID 13: 1.35 uA/um, gm/gds 200
@@ -30,8 +30,8 @@ xm8s out vbn vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=2 nf=1 ad=1.392 as=1.392 pd
 xm8t out vbn vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=2 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 ; unit
 
 * Miller compensation, Rz on the o1 side and the MIM bottom plate on out
-xrz o1 z vss sky130_fd_pr__res_high_po w=1.41 l=6 ; 1.7 kOhm = 1.9 / gm7: zero in the left half plane, PM 65 deg at ff_cold
-xcc z out sky130_fd_pr__cap_mim_m3_1 w=35 l=35 ; 2.45 pF: gm1 / (2 pi Cc) is 16 MHz, the loop reads 14 MHz at tt
+xrz o1 z vss sky130_fd_pr__res_high_po w=1.41 l=8 ; 2.2 kOhm, about 2 / gm7: LHP zero against p2, which the longer xm7 lowers
+xcc z out sky130_fd_pr__cap_mim_m3_1 w=38 l=38 ; 2.9 pF: gm1 / (2 pi Cc) near 15 MHz at tt; PM 64 deg at ff_cold
 
 * power-down pull-up
 xmpu o1 pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; turns xm7 off, out floats; standard Vt, L=1 for leakage

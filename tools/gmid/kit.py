@@ -64,7 +64,7 @@ CONDITIONS = (
     Condition("ss", 125),
 )
 
-LENGTHS_UM = (0.15, 0.35, 0.5, 1.0, 2.0, 3.0, 4.0)
+LENGTHS_UM = (0.15, 0.35, 0.5, 1.0, 1.5, 2.0, 3.0, 4.0)
 
 
 def device(name: str) -> Device:

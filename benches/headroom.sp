@@ -1,0 +1,51 @@
+* headroom bench: least margin over Vdsat of the saturated devices
+.include ../netlist/teak_buffer.spice
+
+* supplies
+vdd vdd 0 {vdd}
+vpd pd 0 0
+
+* three followers at the ends and middle of the input range
+vsrc_lo src_lo 0 0.9
+rsrc_lo src_lo in_lo 1k
+xdut_lo vdd 0 in_lo out_lo out_lo pd teak_buffer
+cload_lo out_lo 0 2p
+
+vsrc_mid src_mid 0 1.0
+rsrc_mid src_mid in_mid 1k
+xdut_mid vdd 0 in_mid out_mid out_mid pd teak_buffer
+cload_mid out_mid 0 2p
+
+vsrc_hi src_hi 0 1.1
+rsrc_hi src_hi in_hi 1k
+xdut_hi vdd 0 in_hi out_hi out_hi pd teak_buffer
+cload_hi out_hi 0 2p
+
+.control
+op
+
+* out within 10 mV of in, or the margins describe a stalled follower
+let dc_ok = abs(v(out_lo) - v(in_lo)) lt 10m and abs(v(out_mid) - v(in_mid)) lt 10m and abs(v(out_hi) - v(in_hi)) lt 10m
+
+* margin |vds| - |vdsat| of every device that must be saturated, per level
+let margin_min_mv = 1e6
+set worst = none
+foreach level lo mid hi
+  foreach dev xota.xm1.msky130_fd_pr__nfet_01v8_lvt xota.xm2.msky130_fd_pr__nfet_01v8_lvt xota.xm0a.msky130_fd_pr__nfet_01v8 xota.xm3.msky130_fd_pr__pfet_01v8_lvt xota.xm4.msky130_fd_pr__pfet_01v8_lvt xota.xm5.msky130_fd_pr__pfet_01v8_lvt xota.xm6.msky130_fd_pr__pfet_01v8_lvt xcs.xm7.msky130_fd_pr__pfet_01v8_lvt xcs.xm8a.msky130_fd_pr__nfet_01v8 xbcas.xmb1.msky130_fd_pr__nfet_01v8 xbcas.xmb2.msky130_fd_pr__nfet_01v8 xbcas.xmb3.msky130_fd_pr__pfet_01v8_lvt xref.xmp1a.msky130_fd_pr__pfet_01v8_lvt xref.xmp2a.msky130_fd_pr__pfet_01v8_lvt xref.xmn1.msky130_fd_pr__nfet_01v8_lvt xref.xmn2a.msky130_fd_pr__nfet_01v8_lvt xref.xmp3a.msky130_fd_pr__pfet_01v8_lvt
+    let margin_mv = 1000*(abs(@m.xdut_{$level}.{$dev}[vds]) - abs(@m.xdut_{$level}.{$dev}[vdsat]))
+    echo "margin $level $dev $&margin_mv mV"
+    if margin_mv lt margin_min_mv
+      let margin_min_mv = margin_mv
+      set worst = "$level $dev"
+    end
+  end
+end
+
+if dc_ok
+  echo "least margin: $worst"
+  print margin_min_mv
+else
+  echo "headroom: out is over 10 mV from in at some level, no figure"
+end
+.endc
+.end
