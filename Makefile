@@ -3,18 +3,20 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim plots tables layout pytest signoff test crossings headroom clean
+.PHONY: sim plots tables layout pytest signoff test crossings headroom pdleak offset300 clean
 
 # follower step at typical, with its plot
-sim:
+sim: layout
 	signoff sim signoff/teak_buffer.toml step --corner tt
 	$(PYTHON) tools/plots.py step build/signoff/teak_buffer.sim.step/spec/step/tt/step_out.txt build/step_tt.png
 
-# plots for the datasheet, from typical runs on the schematic
-plots: sim
+# plots for the datasheet, from typical runs, the loop on the extracted core, and the drawn blocks
+plots: sim layout
 	signoff sim signoff/teak_buffer.toml loop --corner tt
-	$(PYTHON) tools/plots.py loop build/signoff/teak_buffer.sim.loop/spec/loop/tt/loop_mid.txt docs/loop_tt.png
-	cp build/step_tt.png docs/step_tt.png
+	$(PYTHON) tools/plots.py loop build/signoff/teak_buffer.sim.loop/spec/loop/tt/loop_mid.txt doc/loop_tt.png
+	cp build/step_tt.png doc/step_tt.png
+	$(PYTHON) tools/plots.py layout build/gds/teak_ota.gds doc/layout_teak_ota.png
+	$(PYTHON) tools/plots.py layout build/gds/teak_cs.gds doc/layout_teak_cs.png
 
 # gm/ID and intrinsic-gain tables
 tables:
@@ -60,6 +62,16 @@ headroom:
 		signoff sim crossings/teak_buffer.toml headroom --corner $$corner --schematic || status=1; \
 		grep -h "least margin" build/signoff/teak_buffer_crossings.sim.headroom/spec/headroom/$$corner/run.log || status=1; \
 	done; exit $$status
+
+# power-down output leakage with out forced, outside CI; recorded in the datasheet
+pdleak:
+	@status=0; for corner in tt ff_hot_hv; do \
+		signoff sim crossings/teak_buffer.toml pdleak --corner $$corner || status=1; \
+	done; exit $$status
+
+# offset sigma from 300 fixed-seed samples, outside CI; recorded in the datasheet
+offset300:
+	signoff sim signoff/teak_buffer.toml offset --corner tt --samples 300
 
 clean:
 	rm -rf build

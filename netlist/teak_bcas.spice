@@ -5,8 +5,14 @@
 * vbn: iref into one unit of the tail and load devices
 * nfet_01v8 tt 27C L=2 gm/ID 13: 1.35 uA/um, gm/gds 200
 xmb1 iref iref vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=2 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 ; unit, 6 uA
-xrf iref vbn vss sky130_fd_pr__res_high_po w=0.35 l=10 ; 10 kOhm: with the diode's 1/gm against xcb and the unit gates, a pole near 1.6 MHz on the diode's noise
-xcb vbn vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 ; 2.9 pF: holds vbn against the step's kick through the load and tail units' Cgd (schematic step, tt: 98 to 60 ns)
+xrf iref vbn vss sky130_fd_pr__res_high_po w=0.35 l=10 ; 10 kOhm: with the diode's 1/gm against the vbn capacitors, a pole near 1 MHz on the diode's noise
+
+* vbn decoupling, three 2 pF gate capacitors
+* The output step kicks vbn through the units' Cgd and the drawn out wiring. 6 pF keeps
+* that kick under the 0.2 mV settling band with twice the extracted out-to-vbn coupling.
+xcba vss vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=12 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; lvt: inversion at vbn's level over corners
+xcbb vss vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=12 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; unit
+xcbc vss vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=12 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; unit
 
 * vbpc: unit sink into a replica of xm5 below a poly resistor
 * the mirror's Vsd is iref R, which goes as 1/R like the mirror's overdrive

@@ -36,9 +36,4 @@ xcc z out sky130_fd_pr__cap_mim_m3_1 w=38 l=38 ; 2.9 pF: gm1 / (2 pi Cc) near 15
 * power-down pull-up
 xmpu o1 pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; turns xm7 off, out floats; standard Vt, L=1 for leakage
 
-* estimated wire loads
-cw1 o1 vss 10f
-cw2 out vss 20f
-cw3 z vss 5f
-
 .ends teak_cs

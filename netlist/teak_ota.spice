@@ -27,11 +27,16 @@ xm4 s4 nd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=2 nf=4 ad=4.06 as=6.09 pd=2
 xm5 nd vbpc s3 vdd sky130_fd_pr__pfet_01v8_lvt w=224 l=0.5 nf=16 ad=32.48 as=36.54 pd=228.64 ps=257.22 ; weak inversion: lowest Vdsat for the window under Vsg3
 xm6 o1 vbpc s4 vdd sky130_fd_pr__pfet_01v8_lvt w=224 l=0.5 nf=16 ad=32.48 as=36.54 pd=228.64 ps=257.22 ; matches xm5
 
-* estimated wire loads
-cw1 o1 vss 10f
-cw2 nd vss 10f
-cw3 tail vss 5f
-cw4 s3 vss 3f
-cw5 s4 vss 3f
+* end dummies that share a diffusion strip with a signal node, so LVS keeps them
+* (gate and outer strip on the rail; dummies wholly on a rail are dropped and not listed)
+xmd1a o1 vss vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=3 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; pair row A B B A, left end
+xmd1b o1 vss vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=3 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; pair row A B B A, right end
+xmd2a nd vss vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=3 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; pair row B A A B, left end
+xmd2b nd vss vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=3 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; pair row B A A B, right end
+xmd0 tail vss vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=2 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 ; tail row, right end: seven units end on tail
+xmd5a s3 vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; xm5 island, left end
+xmd5b s3 vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; xm5 island, right end
+xmd6a s4 vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; xm6 island, left end
+xmd6b s4 vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; xm6 island, right end
 
 .ends teak_ota

@@ -1,4 +1,4 @@
-"""Plots of the step and loop benches."""
+"""Plots of the step and loop benches and of the drawn blocks."""
 
 import sys
 
@@ -59,6 +59,55 @@ def loop(data_path, png_path):
     save(figure, png_path)
 
 
+# drawing layers, bottom first: (layer, datatype), colour, label
+LAYERS = [
+    ((64, 20), "#d8d8a0", "nwell"),
+    ((65, 20), "#3caa3c", "diff"),
+    ((65, 44), "#1e6e1e", "tap"),
+    ((66, 20), "#d03030", "poly"),
+    ((66, 13), "#ff9020", "poly resistor"),
+    ((67, 20), "#9060c0", "li"),
+    ((68, 20), "#3070e0", "met1"),
+    ((69, 20), "#e040e0", "met2"),
+    ((70, 20), "#30c0c0", "met3"),
+    ((71, 20), "#c0a030", "met4"),
+]
+
+
+def layout(gds_path, png_path):
+    import gdstk
+    from matplotlib.collections import PolyCollection
+    from matplotlib.patches import Patch
+
+    print(f"reading {gds_path}")
+    library = gdstk.read_gds(gds_path)
+    tops = library.top_level()
+    if len(tops) != 1:
+        raise SystemExit(f"{gds_path}: expected one top cell, found {len(tops)}")
+    top = tops[0]
+    polygons = top.get_polygons()
+    if not polygons:
+        raise SystemExit(f"{gds_path}: top cell {top.name} is empty")
+
+    figure, axis = plt.subplots(figsize=(7, 7))
+    handles = []
+    for key, colour, label in LAYERS:
+        shapes = [shape.points for shape in polygons if (shape.layer, shape.datatype) == key]
+        if not shapes:
+            continue
+        axis.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors=colour, alpha=0.45, linewidths=0.2))
+        handles.append(Patch(color=colour, alpha=0.6, label=label))
+    (x0, y0), (x1, y1) = top.bounding_box()
+    axis.set_xlim(x0 - 1, x1 + 1)
+    axis.set_ylim(y0 - 1, y1 + 1)
+    axis.set_aspect("equal")
+    axis.set_xlabel("x (um)")
+    axis.set_ylabel("y (um)")
+    axis.set_title(f"{top.name}, {x1 - x0:.1f} x {y1 - y0:.1f} um")
+    axis.legend(handles=handles, loc="upper left", bbox_to_anchor=(1.01, 1), fontsize=8)
+    save(figure, png_path)
+
+
 def save(figure, png_path):
     figure.tight_layout()
     figure.savefig(png_path, dpi=80)
@@ -66,7 +115,7 @@ def save(figure, png_path):
 
 
 if __name__ == "__main__":
-    commands = {"step": step, "loop": loop}
+    commands = {"step": step, "loop": loop, "layout": layout}
     if len(sys.argv) != 4 or sys.argv[1] not in commands:
-        raise SystemExit("usage: plots.py step|loop DATA PNG")
+        raise SystemExit("usage: plots.py step|loop|layout DATA PNG")
     commands[sys.argv[1]](sys.argv[2], sys.argv[3])

@@ -72,3 +72,63 @@ junction leakage at 125 C: after 33 us at ss_hot and 3.8 us at ff, 1.98 V.
 This is not a design failure of the product, but it limits where the planted
 fault shows: at the four CI corners the wake bench either reads no figure
 (tt, ss_cold, ff_cold) or a restart well past 10 us (ss_hot).
+
+## Settling tail from vbn (review finding R11)
+
+The step read 98.0 ns at tt and 127.7 ns at ss_hot, against design targets of
+75 and 110 ns. After one overshoot the error fell as one exponential with a
+time constant near 36 ns, three times the loop's.
+
+Cause: the output and input steps kick `vbn` through the Cgd of the twenty
+load units and the seven tail units. `vbn` recovers through the 10 kOhm
+filter and the diode's 1/gm against about 1.5 pF of unit gates.
+
+Attempts (schematic step runs, ideal elements only in the first three, which
+were diagnostics):
+- Filter resistor shorted: 73 ns at tt. The tail is shorter but still there.
+- 3 pF ideal on `vbn`, filter kept: 60 ns at tt, 60 ns at ss_hot. A 10 pF
+  ideal read 57 ns, so more capacitance buys little.
+- `nfet_01v8` gate capacitor, W=20 L=10, on `vbn`: 73 ns at tt, 111 ns at
+  ss_hot. Its capacitance at vbn's level is well below its oxide value.
+- Fix: `cap_mim_m3_1` 38 x 38 um (2.9 pF) from `vbn` to vss in teak_bcas,
+  filter kept: 60 ns at tt and ss_hot, 51 ns at ff_cold. It also lowers the
+  filter's pole to about 1.6 MHz.
+
+## Cascode window closed at ff, 1.62 V, 125 C (review finding R13)
+
+At ff_hot_lv the cascode xm5 sat 12 mV under its Vdsat and the loop gain read
+69.0 dB; at ss_rclow_hot the tail kept 34 mV at in = 0.9 V. Both were read
+with `benches/headroom.sp` (`make headroom`).
+
+Cause: the low-voltage cascode's window is Vsg3 - Vdsat3 - Vdsat5. With the
+mirror at W=56 L=2 in moderate inversion, Vsg3 - Vdsat3 was 0.18 V at ff,
+125 C, and the cascode took 0.12 V of it. The o1 side's window is Vsg7 -
+Vdsat4 - Vdsat6, so the CS device's Vsg counts as much as the mirror's.
+
+Attempts (schematic, the six headroom corners):
+- Mirror W=28 L=2 (stronger inversion raises Vsg3 - Vdsat3 by 22 mV) and
+  cascodes W=224 L=0.5 (lower Vdsat): the nd side kept 55 and 63 mV, but xm6
+  on the o1 side fell to -4 mV, because Vsg7 was now below Vsg3.
+- Every current unit widened from W=4.8 to W=9.6: the tail kept 85 mV, but
+  the step slowed to 96 ns at tt and 120 ns at ss_hot. Rejected.
+- Fix: mirror W=28 L=2, cascodes W=224 L=0.5, CS xm7 at the mirror's current
+  density (W/L near 77, so o1 sits near nd), and the pair widened from W=20 to
+  W=28 at L=3, which lowers its Vgs and gives the tail 67 mV. Every saturated
+  device keeps at least 51.9 mV at the six corners (notes/crossings.md).
+
+## Gain and phase margin after the headroom fix (review finding R12)
+
+With xm7 at W=84 L=1, the loop read 69.4 dB at ss_rclow_hot and 67.9 dB at
+ff_hot_lv, under the 70 dB crossing target, and 72.0 dB at ss_hot.
+
+Cause: at out = 1.1 V and 1.62 V, xm7 has 0.52 V across it, and at L=1 its
+gds was three times the load's, so A2 fell to 29 to 31 dB.
+
+Attempts (schematic loop and step, with the pair at W=28):
+- xm7 W=126 L=1.5, Cc and Rz unchanged: 74.8 dB at ss_hot, but 52.6 deg at
+  ff_cold and 82 ns at tt, because the larger gate on o1 lowers p2.
+- xm7 W=168 L=2: 76.2 dB, 43.7 deg at ff_cold. Rejected.
+- Fix: xm7 W=116 L=1.5, Cc from 35 to 38 um square (2.9 pF, which also brings
+  the UGF back after the wider pair) and Rz from l=6 to l=8 (about 2 / gm7).
+  Worst figures on the schematic: 74.4 dB (ss_hot) at the CI corners, 71.0 dB
+  (ff_hot_lv) at the crossings, 64.0 deg (ff_cold), 79 ns (ss_hot).
