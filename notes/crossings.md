@@ -3,40 +3,56 @@
 The crossings of the specification's ranges are corners of
 `crossings/teak_buffer.toml`, which includes the CI configuration and adds
 seven corners. `make crossings` runs the loop, step, startup, wake and pd
-benches at each of them on the whole circuit (schematic, estimated wire
-loads) and writes `build/crossings.log`. It is not part of CI.
+benches at each of them on the whole circuit and writes
+`build/crossings.log`. It is not part of CI. Because the configuration
+includes `signoff/teak_buffer.toml`, teak_ota and teak_cs are simulated from
+their C-only extraction, and teak_bref and teak_bcas from their schematics.
 
-Run on the netlists committed with this note. Every row held.
+## Main figures
+
+Run with the netlists and layouts committed with this note. Every row held.
 
 | corner | process | vdd | temp | R, C | a0_db | ugf_mhz | pm_deg | settle_ns | startup t_ready_us (1u, 100u) | wake t_ready_us | i_su_ua, worst | pd idd_ua |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_rclow_hot | ss | 1.62 | 125 | low | 71.95 | 15.65 | 67.1 | 93.8 | 0.20, 0 | 0.41 | 1.6e-06 | 0.012 |
-| ff_rchigh_cold | ff | 1.98 | -40 | high | 75.94 | 12.76 | 74.7 | 113.3 | 0, 0 | 0.20 | 4.1e-10 | 0.00015 |
-| ff_hot_lv | ff | 1.62 | 125 | nominal | 69.00 | 12.30 | 68.2 | 110.3 | 0.12, 0 | 0.35 | 4.1e-06 | 0.040 |
-| ff_hot_hv | ff | 1.98 | 125 | nominal | 71.48 | 12.59 | 68.5 | 108.3 | 0.006, 0 | 0.28 | 5.1e-06 | 0.041 |
-| sf_hot_hv | sf | 1.98 | 125 | nominal | 76.49 | 13.10 | 72.4 | 104.0 | 0.04, 0 | 0.26 | 6.8e-06 | 0.0090 |
-| sf_tt | sf | 1.8 | 27 | nominal | 75.50 | 14.28 | 72.7 | 96.3 | 0.11, 0 | 0.32 | 7.8e-08 | 0.00021 |
-| fs_tt | fs | 1.8 | 27 | nominal | 74.64 | 13.84 | 67.4 | 101.5 | 0.08, 0 | 0.27 | 9.6e-09 | 0.0090 |
+| ss_rclow_hot | ss | 1.62 | 125 | low | 71.23 | 15.49 | 66.7 | 49.4 | 0.49, 0 | 0.74 | 1.6e-06 | 0.0085 |
+| ff_rchigh_cold | ff | 1.98 | -40 | high | 78.26 | 12.23 | 76.3 | 74.2 | 0.55, 0 | 0.72 | 4.1e-10 | 0.00019 |
+| ff_hot_lv | ff | 1.62 | 125 | nominal | 70.98 | 12.04 | 68.3 | 67.2 | 0.45, 0 | 0.69 | 4.1e-06 | 0.040 |
+| ff_hot_hv | ff | 1.98 | 125 | nominal | 75.45 | 12.39 | 68.8 | 64.2 | 0.35, 0 | 0.63 | 5.1e-06 | 0.041 |
+| sf_hot_hv | sf | 1.98 | 125 | nominal | 78.67 | 12.92 | 73.5 | 60.3 | 0.37, 0 | 0.63 | 6.8e-06 | 0.0089 |
+| sf_tt | sf | 1.8 | 27 | nominal | 77.67 | 13.88 | 74.1 | 58.7 | 0.53, 0 | 0.69 | 7.9e-08 | 0.00028 |
+| fs_tt | fs | 1.8 | 27 | nominal | 76.75 | 13.44 | 67.4 | 60.8 | 0.49, 0 | 0.65 | 9.6e-09 | 0.0042 |
 
-ss_rclow_hot is MOS slow with R and C low at 125 C and 1.62 V. The
-constant-gm reference raises its current as 1/R^2 there (270 uA from the
-supply against 185 uA at tt), so gm/ID is lowest and the mirror's
-overdrive widest. The worst loop gain is at in = 1.1 V (71.95 dB against
-74.34 dB at 0.9 V), which is where the pair's drain headroom is smallest.
+The design target for the loop gain at the crossings is 70 dB. The lowest
+figures are 70.98 dB at ff_hot_lv and 71.23 dB at ss_rclow_hot, both at
+in = 1.1 V (74.39 and 76.26 dB at in = 0.9 V). At out = 1.1 V and 1.62 V
+the CS device has 0.52 V across it, and its output conductance sets A2 there.
 
-Headroom was read from operating points (a scratch `.op` deck printing each
-device's Vds minus the model's Vdsat; not kept) at in = 0.9, 1.0 and 1.1 V.
-At the four CI corners every saturated device keeps at least 0.08 V. At
-ss_rclow_hot the tail keeps only 0.034 V at in = 0.9 V, short of the 0.05 V
-design budget (the loop gain there is still 74.3 dB); the pair keeps 0.34 V
-at in = 1.1 V. At ff_hot_lv the cascode xm5 sits 0.01 V under the model's
-Vdsat at every input level, in weak inversion, and the loop gain is 69.0 dB.
+## Headroom
 
-ff_hot_lv set the present sizes of the mirror, the cascodes and the `vbpc`
-branch: before them it read 60.0 dB (notes/failures.md).
+`make headroom` runs `benches/headroom.sp` at the four CI corners and at
+ss_rclow_hot and ff_hot_lv, with `--schematic` because it probes devices.
+For three followers (in = 0.9, 1.0 and 1.1 V) it prints |Vds| - |Vdsat| of
+every device that must be saturated (pair, tail, mirror, cascodes, CS, load,
+the bias branches and the reference's mirror and pair), the least of them,
+and the device and level that set it. The design target is 50 mV.
 
-Leakage (ff and sf at 125 C and 1.98 V): the start-up device carries at most
-6.8 pA after start-up, and the power-down supply current is at most 0.041 uA.
-The reference's own bench (notes/teak_bref.md) saw 19.8 nA leave `iref` in
-power-down at ff, 125 C, 1.98 V; teak_bcas clamps `vbn` there, and the wake
-bench's reference current before release read 0.8 pA at ff_hot_hv.
+| corner | least margin, mV | device, level | tail at in = 0.9 V, mV | cascode xm5 / xm6, least, mV |
+|---|---|---|---|---|
+| tt | 64.6 | xm4 (mirror), 1.1 V | 155 | 356 / 349 |
+| ss_hot | 74.5 | xm4, 1.1 V | 127 | 224 / 222 |
+| ss_cold | 69.1 | xm4, 1.1 V | 168 | 584 / 576 |
+| ff_cold | 57.7 | xm4, 1.1 V | 173 | 421 / 411 |
+| ss_rclow_hot | 57.4 | xm4, 1.1 V | 67 | 246 / 245 |
+| ff_hot_lv | 55.3 | xm3 (mirror), 1.1 V | 150 | 58 / 62 |
+
+Before the repairs of `notes/failures.md`, the cascode xm5 sat 12 mV under
+its Vdsat at ff_hot_lv (69.0 dB) and the tail kept 34 mV at in = 0.9 V at
+ss_rclow_hot.
+
+## Leakage
+
+At ff and sf, 125 C, 1.98 V the start-up device carries at most 6.8 pA after
+start-up, and the power-down supply current is at most 0.041 uA. The wake
+bench's reference current before release is at most 1.0 pA at these
+corners (ff_hot_lv). Output leakage in power-down is in the datasheet
+(`make pdleak`).

@@ -90,9 +90,31 @@ were diagnostics):
   ideal read 57 ns, so more capacitance buys little.
 - `nfet_01v8` gate capacitor, W=20 L=10, on `vbn`: 73 ns at tt, 111 ns at
   ss_hot. Its capacitance at vbn's level is well below its oxide value.
-- Fix: `cap_mim_m3_1` 38 x 38 um (2.9 pF) from `vbn` to vss in teak_bcas,
-  filter kept: 60 ns at tt and ss_hot, 51 ns at ff_cold. It also lowers the
-  filter's pole to about 1.6 MHz.
+- `cap_mim_m3_1` 38 x 38 um (2.9 pF) from `vbn` to vss in teak_bcas, filter
+  kept: 60 ns at tt and ss_hot, 51 ns at ff_cold on the schematic. This
+  failed once the stages were drawn (next entry).
+
+## Settling doubled on the extracted core
+
+With teak_ota and teak_cs extracted and the 2.9 pF MIM on `vbn`, the step read
+104 ns at tt, against 56 ns on the schematic. With teak_cs alone extracted it
+read 98 ns, with teak_ota alone 68 ns.
+
+Cause: the drawn teak_cs couples `out` to `vbn` by 11.3 fF of wiring (its
+`vbn` bar runs between the two load rows, under their `out` buses), on top
+of the units' own Cgd. With 2.9 pF on `vbn` the kick's slow tail started just
+under the 0.2 mV band, so a 50% larger kick moved the 0.1% time a long way
+(schematic with 11.3 fF added from `out` to `vbn`: 93 ns at tt).
+
+Fix: more capacitance on `vbn`, so the kick starts well under the band.
+Schematic runs with the 11.3 fF added read 49 ns (tt) and 81 ns (ss_hot) with
+a 5 pF MIM, and 49 and 80 ns with three `nfet_01v8_lvt` gate capacitors of
+W=20 L=12 (about 6 pF in 720 um2, a quarter of the MIM's area). With the
+coupling doubled to 22.6 fF they still read 49 and 79 ns. The gate
+capacitors replaced the MIM. An `nfet_01v8` gate capacitor had read low
+earlier because `vbn` sits near its threshold; the lvt device stays in
+inversion. Extracted core, CI corners: 51 ns (tt), 83 ns (ss_hot), 81 ns
+(ss_cold), 44 ns (ff_cold).
 
 ## Cascode window closed at ff, 1.62 V, 125 C (review finding R13)
 
