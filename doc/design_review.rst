@@ -3,77 +3,127 @@ Design review
 
 The plan was reviewed before design work by reading it against the
 specification: three reviewers, each hunting one kind of failure over the
-whole design. A second review of the plan and the specification followed.
-Each finding below was fixed in the plan or the circuit, and no limit was
-eased. The evidence for each, with the run that made it, is in
-``docs/review.md``.
+whole design (R1 to R10). A second review of the plan and the specification
+followed (S1, S2). A third review was held on the landed first cut (every row
+met on the schematic) and on the plan's layout and model sections, by reading
+the netlists, the benches and the committed step waveform and by short
+diagnostic runs (R11 to R18). Each finding was fixed in the plan or the
+circuit, or its reason for no fix is given. No limit was eased.
+
+The last column names the test or run that covers each finding and what it
+read. "CI run" is ``make test`` as ``.ci/run`` calls it: ``signoff run`` on
+each configuration in ``signoff/``. In ``signoff/teak_buffer.toml`` the
+benches simulate teak_ota and teak_cs from their C-only extraction and
+teak_bref and teak_bcas from their schematics, at tt, ss_hot, ss_cold and
+ff_cold. "Crossing run" is ``make crossings`` (``notes/crossings.md``),
+outside CI, with the same netlists.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 40 10 34 30
+   :widths: 5 30 8 27 30
 
    * - id
      - failing case
      - severity
      - fix
-     - test or run
+     - test or run that covers it
    * - R1
      - tt, in = 1.0 V: with ``in`` on the diode side of the mirror the loop is positive and out latches near vdd
      - high
      - teak_ota pins ``inp``, ``inn`` named by their sense at ``out``; ``in`` drives the device whose drain is ``o1``
-     - loop bench guards (DC within 10 mV, negative-feedback phase); ``test_loop.py``
+     - ``benches/loop.sp`` prints figures only when DC out is within 10 mV of in and the lowest-frequency loop phase is within 90 deg of zero; ``tests/benches/test_loop.py`` runs it on a stand-in with swapped inputs, which gives no figures. CI run: DC out within 0.07 mV of in at every corner
    * - R2
      - ff_cold: UGF near 19 MHz with the 2 pF load fixed; with 0.3 pF on ``o1``, p2 is 1.5 x UGF and PM about 54 deg
      - high
      - p2 budget includes C1; pole ratios at ff_cold, minimum UGF at ss_hot
-     - rows phase_margin and unity_gain_freq at ff_cold and ss_hot
+     - rows phase_margin and unity_gain_freq, extracted stages. CI run: 64.3 deg at ff_cold, 10.48 MHz at ss_hot (the worst of each)
    * - R3
      - tt: a 40 V/us slew target forced Cc under 1 pF, so the mirror's offset share put its pole at 1.2 x UGF
      - medium
-     - Cc about 2.5 pF, tail 40 uA; offset split between pair and mirror; mirror pole at least 3 x UGF
-     - rows offset_sigma, phase_margin at ff_cold; model_settle (pending)
+     - Cc 2.9 pF, tail 40 uA; offset split between pair and mirror; mirror pole at least 3 x UGF
+     - rows offset_sigma and phase_margin. CI run: 1.40 mV sigma of 30 samples, 64.3 deg at ff_cold. The model, which carries the doublet, is pending (model_settle)
    * - R4
      - default tolerances allow about 1 mV on ``out``, five times the 0.2 mV band
      - high
      - reltol at most 1e-5, gear, at most 0.1 ns steps at the edges
-     - RC stand-in reads 69.08 ns (``test_step.py``); reltol 1e-6 moved settle_ns 0.002% (notes)
+     - ``tests/benches/test_step.py``: the RC stand-in reads 69.08 ns. Reltol 1e-6 moved settle_ns by 0.014% at tt and 0.001% at ss_hot, extracted stages (``notes/step_reltol.md``)
    * - R5
      - a PMOS pull-up on ``pd`` holds ``vbpc`` at vdd while the buffer is on
      - high
      - teak_bcas takes ``pd`` and ``pdb``, teak_cs takes ``pdb``
-     - row pd_current and every normal-mode row
+     - row pd_current and every normal-mode row. CI run: 0.35 nA with pd high at tt; every normal-mode row met
    * - R6
      - ss_cold, 1.62 V, in = 1.1 V: a ``pfet_01v8`` mirror needs Vsg 1.33 V and leaves the pair in triode
      - high
      - every PMOS in signal path and bias is ``pfet_01v8_lvt``, L at least 0.5 um
-     - loop rows at in = 1.1 V at ss_cold
+     - loop rows at in = 1.1 V at ss_cold (CI run: 76.4 dB worst level); ``make headroom``: the pair keeps over 0.2 V at in = 1.1 V at every headroom corner
    * - R7
      - ss_cold, in = 1.1 V: a stalled output passes a loop bench run only at 1.0 V and a step measured around its own settled value
      - medium
      - loop at 0.9, 1.0 and 1.1 V; no step figure when a settled value is over 2 mV from in
-     - loop and step benches; ``test_loop.py``, ``test_step.py``
+     - loop and step benches; ``test_loop.py`` checks the worst is taken in both orders, ``test_step.py`` the 2 mV guard
    * - R8
      - a dead start-up reads t_ready = 0 on a floating out; a signed current reads below zero while microamps flow
      - high
      - no figure unless out ends within 10 mV of in; i_su is the largest magnitude; fault startup_never_fires
-     - startup and wake benches; ``test_start.py``; planted fault
+     - startup and wake benches; ``tests/benches/test_start.py``. CI run: fault startup_never_fires caught by wake_ready (no figure at three of four corners)
    * - R9
      - series switches leave the mirror gates charged, so release restarts without the start-up device
      - high
      - clamps put the reference in its zero-current state; wake prints the reference current before release
-     - wake bench; planted faults startup_never_off and startup_never_fires
+     - wake bench (no figure above 10 nA before release); CI run: both start-up faults caught, startup_never_off by wake_device_off at 3.3 to 13.3 uA
    * - R10
      - ff, 125 C, 1.98 V: an lvt or short start-up device leaks near 0.5 uA
      - medium
      - start-up device and clamps standard Vt, L at least 1 um; leakage crossings
-     - crossing runs (notes/crossings.md)
+     - crossing run: start-up device at most 6.8 pA after start-up, power-down supply current at most 0.041 uA
    * - S1
-     - ss, R and C low, 125 C, 1.62 V: the constant-gm reference lowers gm/ID about 26%, which was said to take the gain under 66 dB and the pair's margin at in = 1.1 V; no crossing named that temperature and supply
+     - ss, R and C low, 125 C, 1.62 V: the constant-gm reference lowers gm/ID about 26%, said to take the gain under 66 dB and the pair's margin at in = 1.1 V; no crossing named that temperature and supply
      - medium
-     - the crossing ss_rclow_hot is named, with loop and step; it read 71.95 dB and the pair keeps 0.34 V at 1.1 V, so the circuit needed no change; the tail keeps 0.034 V at in = 0.9 V, under the 0.05 V budget
-     - ``make crossings`` (notes/crossings.md)
+     - the crossing ss_rclow_hot is named, with every bench of ``make crossings``
+     - crossing run: 71.23 dB, 66.7 deg, 49.4 ns; ``make headroom``: tail 67 mV at in = 0.9 V
    * - S2
-     - the loop rows bind on the extracted core, but only the schematic runs the loop bench, so layout capacitance on ``o1`` and the mirror gates could cost phase margin unseen
+     - the loop rows bind on the extracted core, but only the schematic ran the loop bench, so layout capacitance on ``o1`` and the mirror gates could cost phase margin unseen
      - high
-     - once teak_ota and teak_cs are drawn, the loop bench must simulate both freshly extracted netlists at every corner and fail if either is missing
-     - pending row loop_extracted until the layouts exist
+     - teak_ota and teak_cs carry ``layout`` and ``parasitics = "c"`` in ``signoff/teak_buffer.toml``, so every bench simulates their extraction; a missing GDS fails ``spec``
+     - CI run: loop rows met on the extracted stages, 74.4 dB, 64.3 deg, 10.48 MHz worst
+   * - R11
+     - tt step: after one overshoot the error falls with tau about 36 ns against the loop's 11 ns, so the first cut read 98 ns; ``vbn`` is kicked from ``out`` through the load units' Cgd and recovers through its 10 kOhm filter and the diode's 1/gm
+     - high
+     - three ``nfet_01v8_lvt`` gate capacitors (6 pF) on ``vbn`` in teak_bcas, sized with the drawn ``out``-to-``vbn`` coupling doubled; a 2.9 pF MIM was enough on the schematic but not once teak_cs was extracted (``notes/failures.md``)
+     - rows settle_typ and settle, extracted stages. CI run: 51.1 ns at tt, 82.9 ns at ss_hot (targets 75 and 110 ns); the step at tt in ``doc/step_tt.png``
+   * - R12
+     - a simple-mirror 5T+CS baseline read 1.7 to 2.2 dB more gain at equal currents; the first cut's pair at W=40 L=6 read +2.5 dB but 51.7 deg at ff_cold, the ``fb`` gate loading ``out``
+     - medium
+     - no gain from a longer pair; A2 from xm7 at L=1.5 with Cc and Rz retuned; targets A0 72 dB at the CI corners and 70 dB at the crossings, PM 60 deg
+     - loop rows, extracted stages. CI run: 74.4 dB (ss_hot), 64.3 deg (ff_cold). Crossing run: 70.98 dB (ff_hot_lv) lowest. The baseline is not rebuilt here
+   * - R13
+     - ff_hot_lv: cascode xm5 0.01 V under Vdsat, loop gain 69.0 dB; ss_rclow_hot: tail 0.034 V over Vdsat at in = 0.9 V
+     - medium
+     - mirror W=28 L=2 (larger Vsg3 - Vdsat3), cascodes W=224 L=0.5, xm7 at the mirror's current density so ``o1`` sits near ``nd``, pair W=28
+     - ``benches/headroom.sp`` by ``make headroom`` (schematic, device probes), at the CI corners, ss_rclow_hot and ff_hot_lv: least margin 55.3 mV (xm3, ff_hot_lv, in = 1.1 V); recorded in ``notes/crossings.md``
+   * - R14
+     - a Cc patch to the schematic alone either fails LVS (a crash, no catch) or changes nothing once teak_cs is drawn; a layout patch without a rebuild leaves the old GDS
+     - medium
+     - faults that touch a drawn block patch its layout script too and carry ``build = "make layout"``
+     - CI run: pair_drains_swapped (``signoff/teak_ota.toml``, ``build = "make layout"``) caught by lvs. Fault 3 comes with the model and is pending (fault_model_half_cc)
+   * - R15
+     - the cascodes xm5 (s3 to nd) and xm6 (s4 to o1) share no node, so A B B A in one diffusion shorts them; teak_cs had no p-tap, so its NMOS and resistor bodies land on an unlabelled net
+     - high
+     - cascodes as separate diffusion islands with a dummy at each end; a p-tap ring labelled ``vss`` in teak_cs
+     - CI run: lvs matches in ``signoff/teak_ota.toml`` and ``signoff/teak_cs.toml``, zero DRC errors in KLayout's deck and Magic's full rules
+   * - R16
+     - the transistor 0.1% time was 19 to 25% above 6.91 / (2 pi UGF) at every corner (the R11 tail), which a two-pole model with a doublet cannot give; device probes void runs in drawn, renumbered blocks
+     - high
+     - the model's parameters are measured at nets; T(s) carries the bias node's pole and its coupling from ``out``
+     - pending: model_bench and teak_buffer:spec:model_settle. Every CI bench on a drawn block probes nets only; the one device-probe deck, ``benches/headroom.sp``, runs with ``--schematic`` outside CI
+   * - R17
+     - seeds 1 to 30 gave 1.10 mV, the lowest of ten blocks of 30 (1.10 to 1.60 mV); 600 samples gave 1.46 mV
+     - low
+     - the datasheet quotes a sigma from at least 300 samples beside the 30-sample row
+     - ``make offset300``: 1.38 mV over 300 samples, extracted stages; CI run: 1.40 mV over 30 (``doc/datasheet.md``)
+   * - R18
+     - ff, 1.98 V, 125 C, out forced through 100 kOhm: the CS device leaks 0.41 to 0.64 uA into ``out`` in power-down
+     - low
+     - the datasheet gives the power-down output leakage with out forced to 0.2 and 1.6 V; no row binds it
+     - ``make pdleak`` (``benches/pdleak.sp``): 0.32 uA at 0.2 V and 0.23 uA at 1.6 V at ff_hot_hv, under 2.2 nA at tt (``doc/datasheet.md``)

@@ -4,7 +4,7 @@
 
 * common source
 * pfet_01v8_lvt tt 27C L=1.5 gm/ID 7.5: 1.05 uA/um, gm/gds 114, fT 0.17 GHz
-xm7 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=116 l=1.5 nf=8 ad=16.82 as=21.03 pd=118.32 ps=147.9 ; 120 uA, gm 0.9 mS; L=1.5 for A2 at out = 1.1 V; W/L near xm3's density times 2 I7 / Itail, so o1 sits near nd
+xm7 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=116 l=1.5 nf=8 ad=16.82 as=21.03 pd=118.32 ps=147.9 ; 123 uA, gm 0.98 mS; L=1.5 for A2 at out = 1.1 V; W/L near xm3's density times 2 I7 / Itail, so o1 sits near nd
 
 * current-source load, twenty units copying iref
 * nfet_01v8 tt 27C L=2 gm/ID 13: 1.35 uA/um, gm/gds 200

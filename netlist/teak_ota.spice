@@ -4,7 +4,7 @@
 
 * input pair, inp on the o1 side
 * nfet_01v8_lvt tt 27C L=3 gm/ID 13.3: 0.73 uA/um, gm/gds 160, Vdsat 0.12 V
-xm1 o1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=28 l=3 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 ; 20 uA: gm 270 uS; W=28 keeps the tail 50 mV over Vdsat at in = 0.9 V, ss R low 125 C
+xm1 o1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=28 l=3 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 ; 20 uA: gm 280 uS; W=28 keeps the tail 50 mV over Vdsat at in = 0.9 V, ss R low 125 C
 xm2 nd inn tail vss sky130_fd_pr__nfet_01v8_lvt w=28 l=3 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 ; matches xm1
 
 * tail, seven units copying iref

@@ -3,7 +3,7 @@
 Teak-Buffer is a unity-gain reference buffer for the column readout of an
 image sensor, on SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 125 C). It copies a
 1.0 V reference from the bench onto a 2 pF column load and settles a 200 mV
-step to 0.1% in under 100 ns at typical.
+step to 0.1% in about 51 ns at typical.
 
 The usual five-transistor OTA with a common-source stage loses gain and phase
 margin when the process is slow and hot. Teak-Buffer is a two-stage Miller
@@ -31,28 +31,47 @@ that `tools/gmid/` sweeps in ngspice at -40, 27 and 125 C.
 Figures from `make test`, which runs `signoff run signoff/teak_buffer.toml`
 over the corners tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, R and C high),
 ss_cold (1.62 V, -40 C, R and C high) and ff_cold (1.98 V, -40 C, R and C
-low). Every figure is from the schematic, with junction areas and estimated
-wire loads; no block is drawn yet.
+low). The two amplifier stages, teak_ota and teak_cs, are drawn, and every
+bench simulates their C-only extraction; the bias blocks, teak_bref and
+teak_bcas, are schematics with junction areas and estimated wire loads. The
+"netlist" column says which. signoff's own table marks every row "met on the
+schematic" and names the netlist "schematic" in `values.csv`, because two of
+the four blocks are schematics; the run folders' `cells.spice` hold the
+extracted stages.
 
-| row | limit | worst | where | status |
-|---|---|---|---|---|
-| open-loop DC gain | at least 66 dB | 73.6 dB | ss_hot | met, schematic |
-| phase margin, follower into 2 pF | at least 55 deg | 65.0 deg | ff_cold | met, schematic |
-| unity-gain frequency | at least 8 MHz | 10.6 MHz | ss_hot | met, schematic |
-| 0.1% settling, 200 mV step, typical | at most 150 ns | 98.0 ns | tt | met, schematic |
-| 0.1% settling, every corner | at most 250 ns | 127.7 ns | ss_hot | met, schematic |
-| ready after a 1 us or 100 us supply ramp | at most 10 us | 0.22 us | ss_cold, 1 us ramp | met, schematic |
-| start-up device current after start-up | at most 0.5 uA | 1.6 pA | ss_hot | met, schematic |
-| ready after power-down is released | at most 10 us | 0.45 us | ss_cold | met, schematic |
-| start-up device current after wake | at most 0.5 uA | 1.6 pA | ss_hot | met, schematic |
-| input offset sigma, 30 fixed seeds | at most 2.5 mV | 1.10 mV | tt | met, schematic |
-| supply current | at most 240 uA | 185 uA | tt | met, schematic |
-| power-down supply current (own row) | at most 1 uA | 0.37 nA | tt | met, schematic |
-| model settling against transistors | at most 15% | none | | open: the model is not built |
-| input noise at 100 kHz (stretch) | at most 30 nV/rtHz | 25.8 nV/rtHz | ss_hot | met, schematic |
-| supply rejection at DC (stretch) | at least 60 dB | 75.6 dB | ss_hot | met, schematic |
+| row | limit | worst | where | netlist | status |
+|---|---|---|---|---|---|
+| open-loop DC gain | at least 66 dB | 74.4 dB | ss_hot | stages extracted | met |
+| phase margin, follower into 2 pF | at least 55 deg | 64.3 deg | ff_cold | stages extracted | met |
+| unity-gain frequency | at least 8 MHz | 10.48 MHz | ss_hot | stages extracted | met |
+| 0.1% settling, 200 mV step, typical | at most 150 ns | 51.1 ns | tt | stages extracted | met |
+| 0.1% settling, every corner | at most 250 ns | 82.9 ns | ss_hot | stages extracted | met |
+| ready after a 1 us or 100 us supply ramp | at most 10 us | 0.81 us | ss_cold, 1 us ramp | stages extracted | met |
+| start-up device current after start-up | at most 0.5 uA | 1.6 pA | ss_hot | stages extracted | met |
+| ready after power-down is released | at most 10 us | 1.02 us | ss_cold | stages extracted | met |
+| start-up device current after wake | at most 0.5 uA | 1.6 pA | ss_hot | stages extracted | met |
+| input offset sigma, 30 fixed seeds | at most 2.5 mV | 1.40 mV | tt | stages extracted | met |
+| supply current | at most 240 uA | 185 uA | tt | stages extracted | met |
+| power-down supply current (own row) | at most 1 uA | 0.35 nA | tt | stages extracted | met |
+| model settling against transistors | at most 15% | none | | | open: the model is not built |
+| input noise at 100 kHz (stretch) | at most 30 nV/rtHz | 22.7 nV/rtHz | ss_hot | stages extracted | met |
+| supply rejection at DC (stretch) | at least 60 dB | 84.4 dB | ss_hot | stages extracted | met |
 
-The datasheet, `docs/datasheet.md`, gives every corner.
+The drawn stages have their own configurations, run in the same `make test`.
+Both end `SIGNOFF PASS`: zero DRC errors in KLayout's deck and Magic's full
+rules, an LVS match, C-only extraction, and a bench row each with the other
+blocks as schematics.
+
+| block | area (limit) | gain row | tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| teak_ota | 1819 um2 (4000) | A1 = v(o1) / (v(in) - v(fb)), at least 36 dB | 42.9 dB | 42.5 dB | 43.0 dB |
+| teak_cs | 3078 um2 (6000) | A2 = v(out) / v(o1), at least 30 dB | 35.1 dB | 34.1 dB | 35.0 dB |
+
+Both gains are taken at 10 Hz in the follower with the test signal in series
+with `fb`, so the pair sees no common-mode signal (`benches/gain1.sp`,
+`benches/gain2.sp`). The area is the bounding box.
+
+The datasheet, `doc/datasheet.md`, gives every corner.
 
 ## Sign-off
 
@@ -60,25 +79,35 @@ The project needs `signoff`, the sign-off command installed on the design
 machines (`signoff help`). It judges the benches' figures against the locked
 limits in `signoff/teak_buffer.limits.toml`, plants the faults in
 `tests/faults/` and checks that each is caught. Only a run whose last line is
-`SIGNOFF PASS` is signed off. Today the run ends `SIGNOFF OPEN`: every row
-that fails is listed in `signoff/pending`, with the parts not built yet (the
-model, the layouts of teak_ota and teak_cs, and their faults).
+`SIGNOFF PASS` is signed off. Today `signoff/teak_ota.toml` and
+`signoff/teak_cs.toml` end `SIGNOFF PASS`, and `signoff/teak_buffer.toml`
+ends `SIGNOFF OPEN`: every item still open is listed in `signoff/pending`,
+which `make test` prints. These are the model, its agreement row
+(model_settle) and the model's planted fault.
 
 ## Getting started
 
-You need ngspice, the sky130A PDK under `$PDK_ROOT`, `signoff`, GNU make and
-Python 3 with numpy, pytest and matplotlib. On a fresh machine two commands
-do everything:
+You need ngspice, the sky130A PDK under `$PDK_ROOT`, `signoff`, Magic,
+netgen, KLayout, GNU make and Python 3 with numpy, pytest, matplotlib and
+gdstk. On a fresh machine two commands do everything:
 
 | command | what it does |
 |---|---|
-| `make sim` | the follower step at typical: prints its figures and writes `build/step_tt.png` |
-| `make test` | what CI runs: gm/ID tables, pytest, `signoff run` on each configuration in `signoff/`, then the pending list |
+| `make sim` | draws the stages, then the follower step at typical: prints its figures and writes `build/step_tt.png` |
+| `make test` | what CI runs: gm/ID tables, layouts, pytest, `signoff run` on each configuration in `signoff/`, then the pending list |
 
-`.ci/run` installs the Python packages and calls `make test`. Other targets:
-`make tables` (gm/ID tables into `build/gmid/`), `make plots` (the PNGs in
-`docs/`), `make crossings` (the crossing corners, outside CI, recorded in
-`notes/crossings.md`).
+`.ci/run` installs the tools and Python packages it needs and calls `make
+test`. Other targets:
+
+| command | what it does |
+|---|---|
+| `make tables` | gm/ID tables into `build/gmid/` |
+| `make layout` | `layout/teak_ota.py` and `layout/teak_cs.py` into `build/gds/` |
+| `make plots` | the PNGs in `doc/` (step and loop at tt on the extracted stages, both layouts) |
+| `make crossings` | every bench of the whole circuit at the crossing corners, outside CI (`notes/crossings.md`) |
+| `make headroom` | the least margin over Vdsat and the device that sets it, at six corners, schematic, outside CI |
+| `make offset300` | the offset sigma from 300 fixed-seed samples, outside CI |
+| `make pdleak` | power-down output leakage with out forced to 0.2 and 1.6 V, at tt and ff 1.98 V 125 C, outside CI |
 
 To look up a table entry, for example:
 
@@ -92,12 +121,12 @@ python3 -m tools.gmid.lookup nfet_01v8_lvt --corner tt --temp 27 --l 3 --gmid 12
 |---|---|
 | `netlist/` | hand-written SPICE, one block a file; `teak_buffer.spice` is the top |
 | `benches/` | plain ngspice decks, one a bench |
-| `signoff/` | the sign-off configuration, the locked limits and `pending` |
+| `signoff/` | the sign-off configurations (the whole buffer, and each drawn stage), the locked limits and `pending` |
 | `crossings/` | the crossing corners, for `make crossings` |
 | `tools/gmid/` | gm/ID table sweep and lookup |
-| `tools/plots.py` | step and loop plots |
+| `layout/` | gdstk scripts of the drawn stages and `sky130.py`, their layers and shared shapes |
+| `tools/plots.py` | step, loop and layout plots |
 | `tests/` | pytest: gm/ID tools and the benches' measures on stand-ins (`tests/cases/`) |
 | `tests/faults/` | planted faults, applied to a copy by `signoff run` |
-| `docs/` | datasheet, design review coverage, plots |
-| `doc/design_review.rst` | the design review's findings and their fixes |
+| `doc/` | datasheet, plots, and `design_review.rst`: the design review's findings, their fixes and the tests or runs that cover them |
 | `notes/` | design failures, crossing runs, the step tolerance check, the reference's block runs |

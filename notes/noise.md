@@ -12,5 +12,7 @@ plus `setplot noise2` and `print all`; not kept) showed:
   resistors make noise in ngspice as they should;
 - no contribution from the source resistor.
 
-The CI run reads 19.5 nV/rtHz at 100 kHz at tt and 25.8 at ss_hot, against the
-30 nV/rtHz stretch row.
+The CI run, with teak_ota and teak_cs extracted, reads 17.2 nV/rtHz at
+100 kHz at tt and 22.7 at ss_hot, against the 30 nV/rtHz stretch row. The
+first cut read 19.5 and 25.8 on the schematic. The per-device summary above
+was read on the first cut and not repeated.
