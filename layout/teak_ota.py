@@ -61,6 +61,13 @@ def bus(cell, shape, nets, net, y, reach):
     box(cell, "met2", min(ends) - 0.2, y - BUS / 2, max(ends) + 0.2, y + BUS / 2)
 
 
+def rail(cell, shape, nets, net, y, sides):
+    """Join a row's strips of a supply net with a met2 bus that lands on both sides of its ring."""
+    bus(cell, shape, nets, net, y, sides)
+    for x in sides:
+        stack(cell, x, y, "met1", "met2")
+
+
 def trunk(cell, x, taps, span=()):
     """Draw a met3 trunk on x through its taps (y, metal below), over at least span."""
     for y, metal in taps:
@@ -86,10 +93,7 @@ def main(path):
     # draw the tail row: vbn bar below, dummies tied above
     print("teak_ota: tail row")
     tail = finger_row(cell, -width(9, 2) / 2, TAIL_Y, 4.8, 2, 9, "n", bottom=range(1, 8), tied=(0, 8), tie_side="top")
-    y = TAIL_Y + TAIL_BUSES["vss"]
-    bus(cell, tail, TAIL_NETS, "vss", y, (p_left, p_right))
-    stack(cell, p_left, y, "met1", "met2")
-    stack(cell, p_right, y, "met1", "met2")
+    rail(cell, tail, TAIL_NETS, "vss", TAIL_Y + TAIL_BUSES["vss"], (p_left, p_right))
     y = TAIL_Y + TAIL_BUSES["tail"]
     bus(cell, tail, TAIL_NETS, "tail", y, (TRUNKS["tail"],))
     taps["tail"].append((y, "met2"))
@@ -104,9 +108,7 @@ def main(path):
         for net, offset in buses.items():
             y = y0 + offset
             if net == "vss":
-                bus(cell, shape, nets, net, y, (p_left, p_right))
-                stack(cell, p_left, y, "met1", "met2")
-                stack(cell, p_right, y, "met1", "met2")
+                rail(cell, shape, nets, net, y, (p_left, p_right))
             else:
                 bus(cell, shape, nets, net, y, (TRUNKS[net],))
                 taps[net].append((y, "met2"))
@@ -126,9 +128,7 @@ def main(path):
             y = CASCODE_Y + CASCODE_BUSES[net]
             bus(cell, shape, CASCODE_NETS, net, y, (TRUNKS[trunk_net],))
             taps[trunk_net].append((y, "met2"))
-        bus(cell, shape, CASCODE_NETS, "vdd", CASCODE_Y + CASCODE_BUSES["vdd"], (n_left, n_right))
-    stack(cell, n_left, CASCODE_Y + CASCODE_BUSES["vdd"], "met1", "met2")
-    stack(cell, n_right, CASCODE_Y + CASCODE_BUSES["vdd"], "met1", "met2")
+        rail(cell, shape, CASCODE_NETS, "vdd", CASCODE_Y + CASCODE_BUSES["vdd"], (n_left, n_right))
 
     # join the two vbpc bars
     left_bar, right_bar = islands[0].bar["bottom"], islands[1].bar["bottom"]
@@ -141,9 +141,7 @@ def main(path):
     for net, offset in MIRROR_BUSES.items():
         y = MIRROR_Y + offset
         if net == "vdd":
-            bus(cell, mirror, MIRROR_NETS, net, y, (n_left, n_right))
-            stack(cell, n_left, y, "met1", "met2")
-            stack(cell, n_right, y, "met1", "met2")
+            rail(cell, mirror, MIRROR_NETS, net, y, (n_left, n_right))
         else:
             bus(cell, mirror, MIRROR_NETS, net, y, (TRUNKS["s3"], TRUNKS["s4"]))
             taps[net].append((y, "met2"))
