@@ -11,7 +11,7 @@ sim: layout
 	$(PYTHON) tools/plots.py step build/signoff/teak_buffer.sim.step/spec/step/tt/step_out.txt build/step_tt.png
 
 # plots for the datasheet, from typical runs, the loop on the extracted core, and the drawn blocks
-plots: sim layout
+plots: sim
 	signoff sim signoff/teak_buffer.toml loop --corner tt
 	$(PYTHON) tools/plots.py loop build/signoff/teak_buffer.sim.loop/spec/loop/tt/loop_mid.txt doc/loop_tt.png
 	cp build/step_tt.png doc/step_tt.png
