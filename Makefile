@@ -3,18 +3,36 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim plots tables layout pytest signoff test crossings headroom pdleak offset300 clean
+.PHONY: sim plots tables layout pytest signoff test crossings headroom pdleak offset300 records clean
 
 # follower step at typical, with its plot
 sim: layout
 	signoff sim signoff/teak_buffer.toml step --corner tt
 	$(PYTHON) tools/plots.py step build/signoff/teak_buffer.sim.step/spec/step/tt/step_out.txt build/step_tt.png
 
-# plots for the datasheet, from typical runs, the loop on the extracted core, and the drawn blocks
-plots: sim
-	signoff sim signoff/teak_buffer.toml loop --corner tt
-	$(PYTHON) tools/plots.py loop build/signoff/teak_buffer.sim.loop/spec/loop/tt/loop_mid.txt doc/loop_tt.png
-	cp build/step_tt.png doc/step_tt.png
+# plots for the datasheet, on the extracted stages: step and loop with the model
+# over them, start-up, noise and the 300 offset samples, and the drawn blocks;
+# each bench and corner runs into its own folder, as signoff sim empties the one
+# it writes
+PLOTRUNS := build/signoff/plots
+PLOTCORNERS := tt ss_hot ff_cold
+plots: layout offset300
+	@for corner in $(PLOTCORNERS); do \
+		for bench in model loop; do \
+			echo "signoff sim signoff/teak_buffer.toml $$bench --corner $$corner --out $(PLOTRUNS)/$${bench}_$$corner"; \
+			signoff sim signoff/teak_buffer.toml $$bench --corner $$corner --out $(PLOTRUNS)/$${bench}_$$corner || exit 1; \
+		done; \
+	done
+	signoff sim signoff/teak_buffer.toml startup --corner tt --at tramp=1u,100u --out $(PLOTRUNS)/startup_tt
+	signoff sim signoff/teak_buffer.toml wake --corner tt --out $(PLOTRUNS)/wake_tt
+	signoff sim signoff/teak_buffer.toml noise --corner tt --out $(PLOTRUNS)/noise_tt
+	$(PYTHON) tools/plots.py model_step $(PLOTRUNS)/model_tt/spec/model/tt doc/step_tt.png
+	$(PYTHON) tools/plots.py model_step $(PLOTRUNS)/model_ss_hot/spec/model/ss_hot doc/step_ss_hot.png
+	$(PYTHON) tools/plots.py loop $(foreach c,$(PLOTCORNERS),$(PLOTRUNS)/loop_$(c)/spec/loop/$(c)/loop_mid.txt $(PLOTRUNS)/model_$(c)/spec/model/$(c)) doc/loop_corners.png
+	$(PYTHON) tools/plots.py startup $(PLOTRUNS)/startup_tt/spec/startup/tt_tramp_1u/startup_out.txt \
+		$(PLOTRUNS)/startup_tt/spec/startup/tt_tramp_100u/startup_out.txt $(PLOTRUNS)/wake_tt/spec/wake/tt/wake_out.txt doc/startup_tt.png
+	$(PYTHON) tools/plots.py noise $(PLOTRUNS)/noise_tt/spec/noise/tt/noise_spectrum.txt $(PLOTRUNS)/model_tt/spec/model/tt doc/noise_tt.png
+	$(PYTHON) tools/plots.py offset build/signoff/teak_buffer.sim.offset/spec/offset $(PLOTRUNS)/model_tt/spec/model/tt doc/offset_tt.png
 	$(PYTHON) tools/plots.py layout build/gds/teak_ota.gds doc/layout_teak_ota.png
 	$(PYTHON) tools/plots.py layout build/gds/teak_cs.gds doc/layout_teak_cs.png
 
@@ -75,3 +93,9 @@ offset300:
 
 clean:
 	rm -rf build
+
+# the model's records outside CI: settling against step size, the noise
+# spectrum and its integral; results go into doc/datasheet.md by hand
+records: layout
+	signoff sim signoff/teak_buffer.toml model --corner tt
+	$(PYTHON) -m model.records build/signoff/teak_buffer.sim.model/spec/model/tt

@@ -19,5 +19,11 @@ print en_100k_nv
 noise v(out) vsrc lin 1 1k 1k
 let en_1k_nv = 1e9*inoise_spectrum
 print en_1k_nv
+
+* input-referred density from 10 Hz to 100 MHz, for the datasheet's noise plot
+noise v(out) vsrc dec 20 10 100meg
+* noise leaves its integrated plot current; the spectrum is the one before it
+setplot previous
+wrdata noise_spectrum.txt inoise_spectrum
 .endc
 .end

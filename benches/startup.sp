@@ -16,7 +16,10 @@ cload out 0 2p
 
 .control
 save v(out) v(tref) @m.xdut.xref.xmsu.msky130_fd_pr__nfet_01v8[id]
+* the supply too, for the datasheet's start-up plot
+save v(vdd)
 run
+wrdata startup_out.txt v(out) v(vdd)
 let t_ramp = v(tref)[0]
 let t_stop = time[length(time)-1]
 let t_avg = t_stop - 1u

@@ -13,7 +13,10 @@ cload out 0 2p
 
 .control
 save v(out) @m.xdut.xref.xmsu.msky130_fd_pr__nfet_01v8[id] @m.xdut.xref.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
+* the supply and pd too, for the datasheet's start-up plot
+save v(vdd) v(pd)
 tran 10n 60u 0 20n uic
+wrdata wake_out.txt v(out) v(vdd) v(pd)
 let t_release = 20.0005u
 
 * reference current just before release

@@ -41,7 +41,7 @@ outside CI, with the same netlists.
      - tt: a 40 V/us slew target forced Cc under 1 pF, so the mirror's offset share put its pole at 1.2 x UGF
      - medium
      - Cc 2.9 pF, tail 40 uA; offset split between pair and mirror; mirror pole at least 3 x UGF
-     - rows offset_sigma and phase_margin. CI run: 1.40 mV sigma of 30 samples, 64.3 deg at ff_cold. The model, which carries the doublet, is pending (model_settle)
+     - rows offset_sigma, phase_margin and model_settle. CI run: 1.40 mV sigma of 30 samples, 64.3 deg at ff_cold; the model, which carries the mirror's pole, zero and delay, within 2.7% of the transistors' settling at every corner
    * - R4
      - default tolerances allow about 1 mV on ``out``, five times the 0.2 mV band
      - high
@@ -106,7 +106,7 @@ outside CI, with the same netlists.
      - a Cc patch to the schematic alone either fails LVS (a crash, no catch) or changes nothing once teak_cs is drawn; a layout patch without a rebuild leaves the old GDS
      - medium
      - faults that touch a drawn block patch its layout script too and carry ``build = "make layout"``
-     - CI run: pair_drains_swapped (``signoff/teak_ota.toml``, ``build = "make layout"``) caught by lvs. Fault 3 comes with the model and is pending (fault_model_half_cc)
+     - CI run: pair_drains_swapped (``signoff/teak_ota.toml``, ``build = "make layout"``) caught by lvs; model_half_cc (``tests/faults/model_half_cc.patch``: xcc and ``CC_SIDE`` both 26.9 um, ``build = "make layout"``) caught by model_phase_margin, 33.5 to 53.0 deg over the four corners. LVS of teak_cs with that patch applied matched (``signoff run signoff/teak_cs.toml --only lvs`` on a patched copy)
    * - R15
      - the cascodes xm5 (s3 to nd) and xm6 (s4 to o1) share no node, so A B B A in one diffusion shorts them; teak_cs had no p-tap, so its NMOS and resistor bodies land on an unlabelled net
      - high
@@ -115,8 +115,8 @@ outside CI, with the same netlists.
    * - R16
      - the transistor 0.1% time was 19 to 25% above 6.91 / (2 pi UGF) at every corner (the R11 tail), which a two-pole model with a doublet cannot give; device probes void runs in drawn, renumbered blocks
      - high
-     - the model's parameters are measured at nets; T(s) carries the bias node's pole and its coupling from ``out``
-     - pending: model_bench and teak_buffer:spec:model_settle. Every CI bench on a drawn block probes nets only; the one device-probe deck, ``benches/headroom.sp``, runs with ``--schematic`` outside CI
+     - the model's parameters are measured at nets; T(s) carries the bias node's pole and its coupling from ``out``, the mirror's pole and delay, and the input node behind the bench's 1 kOhm (``notes/failures.md``)
+     - CI run: the command bench ``model`` (``model/bench.py``) reads every parameter at nets in block runs through the corner's header and netlists, stages extracted; row model_settle met, 0.5 to 2.7% over the four corners. ``tests/model/``: tau ln 1000, slew dV / SR, a two-pole margin against a direct evaluation, garbled and missing ngspice output. Every CI bench on a drawn block probes nets only; the one device-probe deck, ``benches/headroom.sp``, runs with ``--schematic`` outside CI
    * - R17
      - seeds 1 to 30 gave 1.10 mV, the lowest of ten blocks of 30 (1.10 to 1.60 mV); 600 samples gave 1.46 mV
      - low

@@ -1,0 +1,213 @@
+"""The model's command bench: python3 -m model.bench, run by signoff at each corner.
+
+It simulates the four blocks at nets through $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST in $SIGNOFF_DIR (AC admittances at in = 0.9, 1.0 and 1.1 V,
+DC currents at 0.9 and 1.1 V, .noise at 1.0 V, and one mirror device's gm
+for the offset), fits the model's parameters, runs the transistor follower
+step itself (the text of benches/step.sp), and prints the model's figures and
+settle_err_pct. Any failed simulation or unreadable figure exits non-zero.
+"""
+
+import json
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import buffer, extract, spice
+from model.spice import SpiceError
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = (0.9, 1.0, 1.1)
+OP_NAMES = ["op_vin", "op_vout", "op_vo1", "op_vbn", "op_itail"]
+PAIR_SPAN, CS_SPAN = 0.5, 0.5
+NOISE_AT = 1e5
+MC_SLOPE = {  # kit's threshold mismatch slopes, V um, read from models_global.spice
+    "nfet_01v8_lvt": "sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt",
+    "pfet_01v8_lvt": "sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt",
+}
+STEP_FIGURES = ["settle_ns"]
+
+
+class BenchError(RuntimeError):
+    """The bench cannot produce a figure."""
+
+
+def environment() -> tuple[Path, Path, Path]:
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not set: {', '.join(missing)}")
+    header, netlist, folder = (Path(os.environ[name]).resolve() for name in names)
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"missing {path}")
+    folder.mkdir(parents=True, exist_ok=True)
+    return header, netlist, folder
+
+
+def device_size(netlist: Path, instance: str) -> dict[str, float]:
+    """w, l and nf of one instance line of a hand-written block netlist."""
+    for line in netlist.read_text().splitlines():
+        fields = line.split(";")[0].split()
+        if fields and fields[0] == instance:
+            sizes = dict(field.split("=", 1) for field in fields if "=" in field)
+            try:
+                return {key: float(sizes[key]) for key in ("w", "l", "nf")}
+            except (KeyError, ValueError):
+                raise BenchError(f"{netlist}: {instance} has no readable w, l, nf") from None
+    raise BenchError(f"{netlist}: no instance {instance}")
+
+
+def kit_slope(name: str) -> float:
+    path = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.tech/combined/continuous/models_global.spice"
+    if not path.is_file():
+        raise BenchError(f"missing {path}")
+    match = re.search(rf"{MC_SLOPE[name]}\s*=\s*([-+0-9.eE]+)", path.read_text())
+    if not match:
+        raise BenchError(f"{path}: no {MC_SLOPE[name]}")
+    return float(match.group(1))
+
+
+def block_ac(header: Path, netlist: Path, folder: Path, vin: float) -> extract.Level:
+    work = folder / f"ac_{vin:.1f}"
+    body = (spice.DECKS / "blocks_ac.sp").read_text()
+    outputs = [f"y_{name}.txt" for name in extract.SOURCES.values()]
+    spice.run(spice.deck(f"blocks_ac at in = {vin:g} V", header, netlist, {"vin": vin}, body),
+              work, "blocks_ac", outputs)
+    return read_level(work)
+
+
+def read_level(work: Path) -> extract.Level:
+    """The parameters of one blocks_ac run, from its log and tables."""
+    log = work / "blocks_ac.log"
+    if not log.is_file():
+        raise SpiceError(f"missing {log}")
+    op = spice.printed(log.read_text(), OP_NAMES, str(log))
+    freq, y = extract.admittances(work)
+    return extract.level(freq, y, op)
+
+
+def block_dc(header: Path, netlist: Path, folder: Path, p: extract.Level) -> tuple[extract.Curve, extract.Curve]:
+    work = folder / f"dc_{p.vin:.1f}"
+    body = (spice.DECKS / "blocks_dc.sp").read_text()
+    params = {"vin": p.vin, "vout": p.vout, "vo1": p.vo1}
+    spice.run(spice.deck(f"blocks_dc at in = {p.vin:g} V", header, netlist, params, body),
+              work, "blocks_dc", ["pair.txt", "cs.txt"])
+    return read_curves(work, p)
+
+
+def read_curves(work: Path, p: extract.Level) -> tuple[extract.Curve, extract.Curve]:
+    """The pair's and the second stage's DC currents of one blocks_dc run."""
+    pair = extract.curve(work / "pair.txt", p.vin, PAIR_SPAN)
+    # inn is held at vout, so inp's deviation from vin is vid's from its operating value
+    cs = extract.curve(work / "cs.txt", p.vo1, CS_SPAN)
+    return pair, cs
+
+
+def block_noise(header: Path, netlist: Path, folder: Path) -> tuple[np.ndarray, ...]:
+    work = folder / "noise"
+    body = (spice.DECKS / "blocks_noise.sp").read_text()
+    outputs = ["noise_ota.txt", "noise_cs.txt", "noise_bias.txt"]
+    spice.run(spice.deck("blocks_noise at in = 1.0 V", header, netlist, {"vin": 1.0}, body), work, "blocks_noise", outputs)
+    tables = [spice.table(work / name, 2, least_rows=50) for name in outputs]
+    freq = tables[0][:, 0]
+    for name, data in zip(outputs, tables):
+        if data.shape[0] != freq.shape[0] or not np.allclose(data[:, 0], freq):
+            raise SpiceError(f"{name}: frequencies differ from noise_ota.txt")
+    return freq, tables[0][:, 1], tables[1][:, 1], tables[2][:, 1]
+
+
+def mirror(header: Path, netlist: Path, folder: Path, it: float) -> float:
+    size = device_size(ROOT / "netlist/teak_ota.spice", "xm3")
+    work = folder / "mirror"
+    params = {"w3": size["w"], "l3": size["l"], "nf3": size["nf"]}
+    body = (spice.DECKS / "mirror_gm.sp").read_text()
+    spice.run(spice.deck("mirror device gm", header, netlist, params, body), work, "mirror_gm", ["mirror.txt"])
+    return extract.mirror_gm(work / "mirror.txt", it / 2)
+
+
+def transistor_step(header: Path, netlist: Path, folder: Path) -> tuple[float, np.ndarray]:
+    """The step bench's own deck on the transistors, re-run here."""
+    text = (ROOT / "benches/step.sp").read_text()
+    include = ".include ../netlist/teak_buffer.spice"
+    if include not in text:
+        raise BenchError("benches/step.sp no longer includes the top as expected")
+    text = text.replace(include, f".include {header}\n.include {netlist}\n.include {ROOT / 'netlist/teak_buffer.spice'}")
+    work = folder / "step"
+    log = spice.run(text, work, "step", ["step_out.txt"])
+    settle = spice.printed(log, STEP_FIGURES, str(work / "step.log"))["settle_ns"]
+    return settle, spice.table(work / "step_out.txt", 2, least_rows=1000)
+
+
+def model_settle(levels: dict[float, extract.Level], curves: dict) -> tuple[float, dict[str, buffer.Step]]:
+    """The worse edge of the bench's 0.9 -> 1.1 -> 0.9 V step, in ns."""
+    rise = buffer.step(levels[1.1], *curves[1.1], 0.9, 1.1)
+    fall = buffer.step(levels[0.9], *curves[0.9], 1.1, 0.9)
+    times = [buffer.settle_time(edge.t, edge.vo) for edge in (rise, fall)]
+    return 1e9 * max(times), {"rise": rise, "fall": fall}
+
+
+def main() -> int:
+    header, netlist, folder = environment()
+    levels = {vin: block_ac(header, netlist, folder, vin) for vin in LEVELS}
+    curves = {vin: block_dc(header, netlist, folder, levels[vin]) for vin in (0.9, 1.1)}
+    freq, e_ota, i_cs, i_bias = block_noise(header, netlist, folder)
+    gm3 = mirror(header, netlist, folder, levels[1.0].it)
+    transistor_ns, transistor_wave = transistor_step(header, netlist, folder)
+
+    loop = buffer.worst_margins(list(levels.values()))
+    settle_ns, edges = model_settle(levels, curves)
+    en = buffer.input_noise(levels[1.0], freq, e_ota, i_cs, i_bias)
+    en_100k = float(np.exp(np.interp(np.log(NOISE_AT), np.log(freq), np.log(en))))
+    pair = device_size(ROOT / "netlist/teak_ota.spice", "xm1")
+    load = device_size(ROOT / "netlist/teak_ota.spice", "xm3")
+    vos_sigma = buffer.offset_sigma(
+        buffer.pelgrom(kit_slope("nfet_01v8_lvt"), pair["w"], pair["l"]),
+        buffer.pelgrom(kit_slope("pfet_01v8_lvt"), load["w"], load["l"]),
+        levels[1.0].gm1, gm3,
+    )
+    systematic_mv = 1e3 * (levels[1.0].vout - levels[1.0].vin)
+
+    figures = {
+        "a0_db": loop.a0_db,
+        "ugf_mhz": loop.ugf_hz * 1e-6,
+        "pm_deg": loop.pm_deg,
+        "settle_ns": settle_ns,
+        "transistor_settle_ns": transistor_ns,
+        "settle_err_pct": abs(settle_ns - transistor_ns) / transistor_ns * 100,
+        "en_100k_nv": en_100k * 1e9,
+        "vos_sigma_mv": vos_sigma * 1e3,
+        "vos_systematic_mv": systematic_mv,
+    }
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise BenchError(f"{name} is not finite")
+
+    record = {
+        "corner": os.environ.get("SIGNOFF_CORNER", ""),
+        "figures": figures,
+        "gm3": gm3,
+        "levels": {f"{vin:.1f}": p.as_dict() for vin, p in levels.items()},
+    }
+    (folder / "model.json").write_text(json.dumps(record, indent=1) + "\n")
+    np.savetxt(folder / "model_noise.txt", np.column_stack([freq, en, e_ota, i_cs, i_bias]),
+               header="freq_hz en_v_rthz e_ota_v_rthz i_cs_a_rthz i_bias_a_rthz")
+    for name, edge in edges.items():
+        keep = slice(None, None, max(1, int(round(0.1e-9 / (edge.t[1] - edge.t[0])))))
+        np.savetxt(folder / f"model_{name}.txt", np.column_stack([edge.t[keep], edge.vo[keep]]),
+                   header="t_s_from_edge vout_v")
+    np.savetxt(folder / "transistor_step.txt", transistor_wave, header="t_s vout_v")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SpiceError, BenchError, ValueError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)

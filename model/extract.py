@@ -1,0 +1,229 @@
+"""The model's parameters, measured at nets in the block runs.
+
+blocks_ac.sp drives each port of the four blocks through 1 F from its own
+source, so one AC run per source gives one column of the admittance matrix:
+Y[port, source] is the current into the block at port (minus the current of
+that port's source). Conductances are read at the lowest frequency (1 kHz),
+capacitances at 1 MHz, the Miller branch at 3 MHz. No device is probed.
+"""
+
+from dataclasses import dataclass, asdict
+from pathlib import Path
+
+import numpy as np
+
+from model.spice import SpiceError, table
+
+# ports in the order blocks_ac.sp writes them, and the sources it drives
+PORTS = ("inp", "inn", "o1o", "o1c", "outc", "vbo", "vbc", "vbb", "vddo")
+SOURCES = {
+    "inp": "v_inp", "inn": "v_inn", "o1o": "v_o1o", "o1c": "v_o1c",
+    "outc": "v_outc", "vbo": "v_vbo", "vbc": "v_vbc", "vbb": "v_vbb",
+}
+F_CAP = 1e6
+F_MILLER = 3e6
+FIT_BAND = (1e5, 3e8)
+PM_GRID = (7, 9.5, 251)      # mirror pole search, log10 Hz
+TD_GRID = (0.0, 3e-9, 301)   # mirror delay search, s
+FIT_WORST = 0.01             # mean squared relative misfit allowed
+
+
+@dataclass
+class Level:
+    """Small-signal parameters at one input level (SI units; rad/s for pm)."""
+
+    vin: float
+    vout: float
+    vo1: float
+    vbn: float
+    it: float        # first-stage supply (tail) current
+    gm1: float       # pair transconductance into an AC-shorted o1, at DC
+    pm: float        # mirror pole (rad/s): gm1/2 reaches o1 through exp(-s td)/(1 + s/pm)
+    td: float        # mirror delay (its cascode nodes)
+    cx: float        # input-to-o1 feedthrough capacitance of the pair
+    ccm: float       # common-mode input to o1 (current into o1 = s ccm vcm)
+    g1: float        # first-stage conductance at o1
+    gbt: float       # first stage: current into o1 per vbn volt at DC
+    gmt: float       # tail current per vbn volt
+    cin: float       # fb input capacitance, on out
+    cii: float       # in input capacitance
+    cif: float       # current into in per d(fb)/dt
+    cfi: float       # current into fb per d(in)/dt
+    rz: float        # Miller zero resistor
+    cc: float        # Miller capacitor
+    c1: float        # o1 to ground, both stages
+    gm7: float       # second stage transconductance, o1 to out
+    cff: float       # second stage: non-reciprocal o1-to-out capacitance
+    g2: float        # second stage conductance at out
+    c2: float        # out to ground, second stage, less cob
+    gm8: float       # second stage sink: current into out per vbn volt
+    c23: float       # out current per d(vbn)/dt beyond cob
+    cob: float       # out to vbn
+    gb: float        # conductance at vbn, all blocks
+    cb: float        # vbn to ground, all blocks, less cob
+
+    def as_dict(self) -> dict[str, float]:
+        return asdict(self)
+
+
+def admittances(folder: Path) -> tuple[np.ndarray, dict[tuple[str, str], np.ndarray]]:
+    """Frequencies and Y[port, source] from the y_<source>.txt files."""
+    y: dict[tuple[str, str], np.ndarray] = {}
+    freq = None
+    for source, name in SOURCES.items():
+        data = table(folder / f"y_{name}.txt", 3 * len(PORTS), least_rows=40)
+        if freq is None:
+            freq = data[:, 0]
+        elif data.shape[0] != freq.shape[0] or not np.allclose(data[:, 0], freq):
+            raise SpiceError(f"y_{name}.txt: frequencies differ from the other columns")
+        for k, port in enumerate(PORTS):
+            if not np.allclose(data[:, 3 * k], freq):
+                raise SpiceError(f"y_{name}.txt: column {3 * k} is not the frequency")
+            y[(port, source)] = -(data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2])
+    assert freq is not None
+    if freq[0] > 2e3 or freq[-1] < 1e8:
+        raise SpiceError("block AC run does not span 1 kHz to 100 MHz")
+    return freq, y
+
+
+def _at(freq: np.ndarray, values: np.ndarray, f: float) -> tuple[complex, float]:
+    """The value at the AC point nearest f, and that point's angular frequency."""
+    k = int(np.argmin(np.abs(np.log(freq / f))))
+    if abs(np.log(freq[k] / f)) > 0.06:
+        raise SpiceError(f"no AC point near {f:g} Hz")
+    return complex(values[k]), float(2 * np.pi * freq[k])
+
+
+def _cap(freq: np.ndarray, values: np.ndarray) -> float:
+    """Im(Y) / w at F_CAP."""
+    value, w = _at(freq, values, F_CAP)
+    return value.imag / w
+
+
+def fit_pair(freq: np.ndarray, gd: np.ndarray) -> tuple[float, float, float, float]:
+    """gm1, pm, td, cx of Gd(s) = gm1/2 (1 + exp(-s td)/(1 + s/pm)) - s cx over FIT_BAND.
+
+    gm1 is Gd at the lowest frequency; pm and td by a grid search, cx by
+    least squares on the imaginary remainder, the error relative to |Gd|.
+    """
+    gm1 = float(gd[0].real)
+    if not gm1 > 0:
+        raise SpiceError(f"pair transconductance {gm1:g} S is not positive")
+    band = (freq >= FIT_BAND[0]) & (freq <= FIT_BAND[1])
+    w = 2 * np.pi * freq[band]
+    g = gd[band]
+    poles = 2 * np.pi * np.logspace(*PM_GRID)
+    delays = np.linspace(*TD_GRID)
+    best = None
+    for td in delays:
+        path = np.exp(-1j * np.outer(np.ones_like(poles), w) * td) / (1 + 1j * np.outer(1 / poles, w))
+        rest = g - gm1 / 2 * (1 + path)
+        cx = -(rest.imag @ w) / (w @ w)
+        error = np.sum(np.abs(rest + 1j * np.outer(cx, w)) ** 2 / np.abs(g) ** 2, axis=1)
+        k = int(np.argmin(error))
+        if best is None or error[k] < best[0]:
+            best = (float(error[k]), float(poles[k]), float(td), float(cx[k]))
+    assert best is not None
+    error, pm, td, cx = best
+    if pm <= poles[0] * 1.001 or pm >= poles[-1] * 0.999 or td >= delays[-1]:
+        raise SpiceError(f"mirror pole {pm / 2 / np.pi:g} Hz or delay {td:g} s at the edge of the search")
+    if error / w.size > FIT_WORST:
+        raise SpiceError(f"the pair's transadmittance fits its form only to {np.sqrt(error / w.size):.1%}")
+    return gm1, pm, td, cx
+
+
+def level(freq: np.ndarray, y: dict, op: dict[str, float]) -> Level:
+    """Parameters at one input level from its admittances and operating point."""
+    def low(port: str, source: str) -> float:
+        return float(y[(port, source)][0].real)
+
+    def cap(port: str, source: str) -> float:
+        return _cap(freq, y[(port, source)])
+
+    gd = (y[("o1o", "inp")] - y[("o1o", "inn")]) / 2
+    ycm = (y[("o1o", "inp")] + y[("o1o", "inn")]) / 2
+    gm1, pm, td, cx = fit_pair(freq, gd)
+
+    # Miller branch: -1/Y12 = Rz + 1/(s Cc)
+    y12, w_mil = _at(freq, y[("o1c", "outc")], F_MILLER)
+    z12 = -1 / y12
+    rz, cc = z12.real, -1 / (w_mil * z12.imag)
+    cob = -cap("vbc", "outc")
+    c1c = _cap(freq, y[("o1c", "o1c")] + y[("o1c", "outc")])
+    forward = y[("outc", "o1c")] - y[("o1c", "outc")]
+    c2 = _cap(freq, y[("outc", "outc")] + y[("o1c", "outc")]) - cob
+    vbn_sum = y[("vbo", "vbo")] + y[("vbc", "vbc")] + y[("vbb", "vbb")]
+
+    found = Level(
+        vin=op["op_vin"], vout=op["op_vout"], vo1=op["op_vo1"], vbn=op["op_vbn"], it=op["op_itail"],
+        gm1=gm1, pm=pm, td=td, cx=cx,
+        ccm=_cap(freq, ycm),
+        g1=low("o1o", "o1o"),
+        gbt=low("o1o", "vbo"),
+        gmt=low("vddo", "vbo"),
+        cin=cap("inn", "inn"),
+        cii=cap("inp", "inp"),
+        cif=cap("inp", "inn"),
+        cfi=cap("inn", "inp"),
+        rz=rz, cc=cc,
+        c1=cap("o1o", "o1o") + c1c,
+        gm7=float(forward[0].real),
+        cff=-_cap(freq, forward),
+        g2=low("outc", "outc"),
+        c2=c2,
+        gm8=low("outc", "vbc"),
+        c23=-cap("outc", "vbc"),
+        cob=cob,
+        gb=float(vbn_sum[0].real),
+        cb=_cap(freq, vbn_sum) - cob,
+    )
+    positive = ("it", "gm1", "g1", "gmt", "cin", "cii", "rz", "cc", "c1", "gm7", "g2", "c2", "gm8", "gb", "cb")
+    bad = [name for name in positive if not getattr(found, name) > 0]
+    if bad:
+        raise SpiceError(f"block parameters not positive at in = {op['op_vin']:g} V: {', '.join(bad)}")
+    return found
+
+
+@dataclass
+class Curve:
+    """A block's DC current against one voltage, as a deviation from the operating point."""
+
+    x: np.ndarray
+    i: np.ndarray
+
+    def __call__(self, v):
+        if np.any(np.asarray(v) < self.x[0]) or np.any(np.asarray(v) > self.x[-1]):
+            raise SpiceError(f"model left its DC table: {v} outside {self.x[0]:g} to {self.x[-1]:g} V")
+        return np.interp(v, self.x, self.i)
+
+
+def curve(path: Path, origin: float, span: float) -> Curve:
+    """A wrdata DC sweep (voltage, current) shifted so that x = 0 and i = 0 at origin."""
+    data = table(path, 2, least_rows=20)
+    x = data[:, 0] - origin
+    if np.any(np.diff(x) <= 0):
+        raise SpiceError(f"{path}: sweep not increasing")
+    if x[0] > -span * 0.98 or x[-1] < span * 0.98:
+        raise SpiceError(f"{path}: sweep does not reach +-{span:g} V about {origin:g} V")
+    i = data[:, 1] - np.interp(0.0, x, data[:, 1])
+    return Curve(x=x, i=i)
+
+
+def mirror_gm(path: Path, current: float) -> float:
+    """gm where one mirror device carries current (a wrdata sweep of gate voltage, drain current)."""
+    data = table(path, 2, least_rows=20)
+    vg, idrain = data[:, 0], np.abs(data[:, 1])
+    if np.any(np.diff(vg) <= 0):
+        raise SpiceError(f"{path}: gate sweep not increasing")
+    gm = -np.gradient(idrain, vg)
+    # a PMOS with its source at vdd: current falls as the gate rises; take the
+    # first crossing from the top of the sweep down
+    above = np.nonzero(idrain >= current)[0]
+    if above.size == 0 or above[-1] + 1 >= idrain.size or idrain[0] <= current:
+        raise SpiceError(f"{path}: drain current never crosses {current:g} A")
+    k = int(above[-1])
+    share = (idrain[k] - current) / (idrain[k] - idrain[k + 1])
+    found = float(gm[k] + share * (gm[k + 1] - gm[k]))
+    if not found > 0:
+        raise SpiceError(f"{path}: transconductance {found:g} S is not positive")
+    return found

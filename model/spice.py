@@ -1,0 +1,99 @@
+"""ngspice runs of the model's block decks, and their output.
+
+Every failure raises SpiceError: a missing ngspice, a non-zero exit, an error
+in the log, a missing or garbled output file. Nothing here returns a default.
+"""
+
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from tools.gmid.spice import check_log, SpiceError
+
+DECKS = Path(__file__).resolve().parent / "decks"
+# the same settings as signoff's own runs (.spiceinit beside each deck)
+SPICE_INIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset num_threads=1\n"
+PRINTED = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)\s*$")
+TIMEOUT_S = 900
+
+__all__ = ["SpiceError", "run", "printed", "table", "deck", "DECKS"]
+
+
+def deck(title: str, header: Path, netlist: Path, params: dict[str, float], body: str) -> str:
+    """A plain deck: title, the corner's header, the cells, the operating point, the body."""
+    lines = [f"* {title}", f".include {header}", f".include {netlist}"]
+    if params:
+        lines.append(".param " + " ".join(f"{name}={value:.9g}" for name, value in params.items()))
+    return "\n".join(lines) + "\n" + body
+
+
+def run(text: str, folder: Path, name: str, outputs: list[str]) -> str:
+    """Run one deck in folder as name.sp; return its log once every output exists."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    (folder / ".spiceinit").write_text(SPICE_INIT)
+    (folder / f"{name}.sp").write_text(text)
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S
+        )
+    except FileNotFoundError:
+        raise SpiceError("ngspice not found on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"{name}: ngspice ran over {TIMEOUT_S} s") from None
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    check_log(log, name)
+    if result.returncode != 0:
+        raise SpiceError(f"{name}: ngspice exited {result.returncode}; see {folder / name}.log")
+    missing = [output for output in outputs if not (folder / output).is_file()]
+    if missing:
+        raise SpiceError(f"{name}: ngspice wrote no {', '.join(missing)}")
+    return log
+
+
+def printed(log: str, names: list[str], source: str) -> dict[str, float]:
+    """Values printed as 'name = number'; each name exactly once."""
+    found: dict[str, float] = {}
+    for line in log.splitlines():
+        match = PRINTED.match(line)
+        if match and match.group(1) in names:
+            if match.group(1) in found:
+                raise SpiceError(f"{source}: {match.group(1)} printed twice")
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise SpiceError(f"{source}: unreadable value in {line.strip()!r}") from None
+            if not np.isfinite(value):
+                raise SpiceError(f"{source}: {match.group(1)} is not finite")
+            found[match.group(1)] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SpiceError(f"{source}: no value printed for {', '.join(missing)}")
+    return found
+
+
+def table(path: Path, columns: int, least_rows: int = 2) -> np.ndarray:
+    """A wrdata file as rows of floats: every row the same width, all finite."""
+    if not path.is_file():
+        raise SpiceError(f"{path}: missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != columns:
+            raise SpiceError(f"{path}:{number}: {len(fields)} fields, expected {columns}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise SpiceError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if not all(np.isfinite(values)):
+            raise SpiceError(f"{path}:{number}: value not finite")
+        rows.append(values)
+    if len(rows) < least_rows:
+        raise SpiceError(f"{path}: {len(rows)} rows, expected at least {least_rows}")
+    return np.array(rows)

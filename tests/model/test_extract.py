@@ -1,0 +1,92 @@
+"""The model's parameter fits and its readers of ngspice output."""
+
+import numpy as np
+import pytest
+
+from model import bench, extract, spice
+from model.spice import SpiceError
+
+
+def test_pair_fit_recovers_a_known_transadmittance():
+    freq = np.logspace(3, 9, 121)
+    s = 2j * np.pi * freq
+    gm1, pm, td, cx = 280e-6, 2 * np.pi * 50e6, 1.5e-9, 0.08e-12
+    gd = gm1 / 2 * (1 + np.exp(-s * td) / (1 + s / pm)) - s * cx
+    found = extract.fit_pair(freq, gd)
+    assert found[0] == pytest.approx(gm1, rel=1e-3)
+    assert found[1] == pytest.approx(pm, rel=0.03)
+    assert found[2] == pytest.approx(td, abs=0.02e-9)
+    assert found[3] == pytest.approx(cx, rel=0.05)
+
+
+def test_pair_fit_refuses_a_sign_swapped_pair():
+    freq = np.logspace(3, 9, 121)
+    with pytest.raises(SpiceError):
+        extract.fit_pair(freq, -280e-6 * np.ones(freq.shape, dtype=complex))
+
+
+def test_curve_is_a_deviation_about_its_origin(tmp_path):
+    v = np.arange(0.5, 1.5001, 0.005)
+    path = tmp_path / "dc.txt"
+    np.savetxt(path, np.column_stack([v, 1e-3 * (v - 1.0) + 5e-6]))
+    c = extract.curve(path, 1.0, 0.5)
+    assert c(0.0) == pytest.approx(0.0, abs=1e-12)
+    assert c(0.1) == pytest.approx(1e-4, rel=1e-6)
+    assert c(-0.1) == pytest.approx(-1e-4, rel=1e-6)
+    with pytest.raises(SpiceError):
+        c(0.6)
+    with pytest.raises(SpiceError):
+        extract.curve(path, 1.0, 0.7)
+
+
+def test_mirror_gm_of_a_square_law_device(tmp_path):
+    # PMOS with source at 1.8 V: id = k (1.8 - vg - 0.4)^2 while on
+    vg = np.arange(0.6, 1.6001, 0.002)
+    k = 2e-4
+    idrain = k * np.clip(1.8 - vg - 0.4, 0, None) ** 2
+    path = tmp_path / "mirror.txt"
+    np.savetxt(path, np.column_stack([vg, idrain]))
+    current = 20e-6
+    assert extract.mirror_gm(path, current) == pytest.approx(2 * np.sqrt(k * current), rel=0.01)
+    with pytest.raises(SpiceError):
+        extract.mirror_gm(path, 1.0)
+
+
+@pytest.mark.parametrize("text", ["", "1 2\n3 x\n", "1 2 3\n4 5\n", "1 nan\n2 3\n"])
+def test_garbled_tables_fail(tmp_path, text):
+    path = tmp_path / "t.txt"
+    path.write_text(text)
+    with pytest.raises(SpiceError):
+        spice.table(path, 2)
+
+
+def test_missing_table_and_admittances_fail(tmp_path):
+    with pytest.raises(SpiceError):
+        spice.table(tmp_path / "none.txt", 2)
+    with pytest.raises(SpiceError):
+        extract.admittances(tmp_path)
+
+
+def test_printed_values_each_once():
+    log = "op_vin = 1.0\nop_vout = 1.00005\n"
+    assert spice.printed(log, ["op_vin", "op_vout"], "x") == {"op_vin": 1.0, "op_vout": 1.00005}
+    with pytest.raises(SpiceError):
+        spice.printed(log, ["op_vin", "op_vbn"], "x")
+    with pytest.raises(SpiceError):
+        spice.printed(log + "op_vin = 0.9\n", ["op_vin"], "x")
+
+
+def test_device_size_from_the_hand_written_netlist():
+    size = bench.device_size(bench.ROOT / "netlist/teak_ota.spice", "xm1")
+    assert size == {"w": 28.0, "l": 3.0, "nf": 4.0}
+    with pytest.raises(bench.BenchError):
+        bench.device_size(bench.ROOT / "netlist/teak_ota.spice", "xm99")
+
+
+def test_a_deck_that_writes_nothing_or_errs_fails(tmp_path):
+    quiet = "* writes no table\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(SpiceError):
+        spice.run(quiet, tmp_path, "quiet", ["y.txt"])
+    broken = "* unknown model\nv1 a 0 1\nm1 a a 0 0 nomodel w=1u l=1u\n.control\nop\nwrdata y.txt v(a)\n.endc\n.end\n"
+    with pytest.raises(SpiceError):
+        spice.run(broken, tmp_path, "broken", ["y.txt"])

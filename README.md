@@ -3,7 +3,9 @@
 Teak-Buffer is a unity-gain reference buffer for the column readout of an
 image sensor, on SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 125 C). It copies a
 1.0 V reference from the bench onto a 2 pF column load and settles a 200 mV
-step to 0.1% in about 51 ns at typical.
+step to 0.1% in about 51 ns at typical. A Python model, with parameters
+measured at nets in block runs, agrees with the transistors' settling to
+within 3% at every corner.
 
 The usual five-transistor OTA with a common-source stage loses gain and phase
 margin when the process is slow and hot. Teak-Buffer is a two-stage Miller
@@ -53,9 +55,17 @@ extracted stages.
 | input offset sigma, 30 fixed seeds | at most 2.5 mV | 1.40 mV | tt | stages extracted | met |
 | supply current | at most 240 uA | 185 uA | tt | stages extracted | met |
 | power-down supply current (own row) | at most 1 uA | 0.35 nA | tt | stages extracted | met |
-| model settling against transistors | at most 15% | none | | | open: the model is not built |
+| model settling against transistors | at most 15% | 2.7% | ss_cold | model and stages extracted | met |
+| model phase margin (own row) | at least 55 deg | 64.5 deg | ff_cold | model, stages extracted | met |
 | input noise at 100 kHz (stretch) | at most 30 nV/rtHz | 22.7 nV/rtHz | ss_hot | stages extracted | met |
 | supply rejection at DC (stretch) | at least 60 dB | 84.4 dB | ss_hot | stages extracted | met |
+
+The model rows come from the command bench `model` (`model/bench.py`): it
+simulates the four blocks at nets at each corner, fits the model's
+parameters, and compares the model's step with the transistor step that it
+runs itself. The planted faults (`tests/faults/`) were all caught in the same
+run: both start-up faults, and Cc at half its value (model_half_cc, 33.5 deg
+at ff_cold).
 
 The drawn stages have their own configurations, run in the same `make test`.
 Both end `SIGNOFF PASS`: zero DRC errors in KLayout's deck and Magic's full
@@ -79,11 +89,11 @@ The project needs `signoff`, the sign-off command installed on the design
 machines (`signoff help`). It judges the benches' figures against the locked
 limits in `signoff/teak_buffer.limits.toml`, plants the faults in
 `tests/faults/` and checks that each is caught. Only a run whose last line is
-`SIGNOFF PASS` is signed off. Today `signoff/teak_ota.toml` and
-`signoff/teak_cs.toml` end `SIGNOFF PASS`, and `signoff/teak_buffer.toml`
-ends `SIGNOFF OPEN`: every item still open is listed in `signoff/pending`,
-which `make test` prints. These are the model, its agreement row
-(model_settle) and the model's planted fault.
+`SIGNOFF PASS` is signed off. All three configurations,
+`signoff/teak_buffer.toml`, `signoff/teak_ota.toml` and
+`signoff/teak_cs.toml`, end `SIGNOFF PASS`, and `signoff/pending`, which
+`make test` prints, is empty. The datasheet records the last line of
+`signoff run --release` on each.
 
 ## Getting started
 
@@ -103,7 +113,8 @@ test`. Other targets:
 |---|---|
 | `make tables` | gm/ID tables into `build/gmid/` |
 | `make layout` | `layout/teak_ota.py` and `layout/teak_cs.py` into `build/gds/` |
-| `make plots` | the PNGs in `doc/` (step and loop at tt on the extracted stages, both layouts) |
+| `make plots` | the PNGs in `doc/`: step at tt and ss_hot with the model's, loop at three corners with the model's, start-up and wake, noise and offset with the model's, both layouts |
+| `make records` | the model's records outside CI: settling against step size, noise spectrum and its integral |
 | `make crossings` | every bench of the whole circuit at the crossing corners, outside CI (`notes/crossings.md`) |
 | `make headroom` | the least margin over Vdsat and the device that sets it, at six corners, schematic, outside CI |
 | `make offset300` | the offset sigma from 300 fixed-seed samples, outside CI |
@@ -125,8 +136,9 @@ python3 -m tools.gmid.lookup nfet_01v8_lvt --corner tt --temp 27 --l 3 --gmid 12
 | `crossings/` | the crossing corners, for `make crossings` |
 | `tools/gmid/` | gm/ID table sweep and lookup |
 | `layout/` | gdstk scripts of the drawn stages and `sky130.py`, their layers and shared shapes |
-| `tools/plots.py` | step, loop and layout plots |
-| `tests/` | pytest: gm/ID tools and the benches' measures on stand-ins (`tests/cases/`) |
+| `model/` | the buffer model: its equations (`buffer.py`), the fits from block runs (`extract.py`), signoff's command bench (`bench.py`), its block decks (`decks/`) and the records (`records.py`) |
+| `tools/plots.py` | the datasheet's plots |
+| `tests/` | pytest: gm/ID tools, the benches' measures on stand-ins (`tests/cases/`), and the model's equations and readers (`tests/model/`) |
 | `tests/faults/` | planted faults, applied to a copy by `signoff run` |
 | `doc/` | datasheet, plots, and `design_review.rst`: the design review's findings, their fixes and the tests or runs that cover them |
 | `notes/` | design failures, crossing runs, the step tolerance check, the reference's block runs |

@@ -1,16 +1,43 @@
 # Teak-Buffer datasheet
 
-Teak-Buffer is a unity-gain reference buffer on SKY130 that holds a 1.0 V
-reference on a 2 pF column load. It is a two-stage Miller amplifier biased by
-a constant-gm reference with a self-disabling start-up.
+Teak-Buffer is a unity-gain reference buffer for the column readout of an
+image sensor, on SKY130 at 1.8 V. It copies a 0.9 to 1.1 V reference onto a
+2 pF column load and settles a 200 mV step to 0.1% in 51 ns at typical. It
+is a two-stage Miller amplifier (an `nfet_01v8_lvt` pair with a
+`pfet_01v8_lvt` low-voltage cascode mirror load, a PMOS common-source second
+stage with a MIM Miller capacitor and a poly nulling resistor), biased by a
+constant-gm reference whose start-up device switches itself off, with a
+static power-down pin.
 
-Unless a line names another run, every figure here is from `signoff run
-signoff/teak_buffer.toml` as `make test` runs it. In that run the two
-amplifier stages, teak_ota and teak_cs, are simulated from the C-only
+```
+ pd ─►┌──────────────┐ iref  ┌──────────────┐ vbn ──────────────┬───────────┐
+      │ teak_bref    ├──────►│ teak_bcas    ├─ vbpc ─┐          │           │
+      │ beta mult.   │ pdb   │ cascode bias │        ▼          ▼           │
+      │ + self-off   ├──────►│ vbn, vbpc    │  ┌───────────┐ o1 ┌─────────┐ │
+      │ start-up, pd │       └──────────────┘  │ teak_ota  ├───►│ teak_cs ├─┴─► out ─┬─ 2 pF
+      └──────────────┘                   in ──►│ lvt pair, │    │ PMOS CS │        │
+                                         fb ──►│ LV-casc.  │◄Cc─┤ Rz + Cc │        │
+                                               │ PMOS load │    │ N load  │        │
+                                               └───────────┘    └─────────┘   fb ◄─┘
+```
+
+## Where the figures come from
+
+Unless a line names another run, every figure is from `signoff run
+signoff/teak_buffer.toml`, the run that `make test` (CI) makes. In it the
+two amplifier stages, teak_ota and teak_cs, are simulated from the C-only
 extraction of their layouts, and the bias blocks, teak_bref and teak_bcas,
 from their schematics (kit devices with junction areas and estimated wire
-loads). The buffer model is not built yet, so no figure here comes from a
-model.
+loads). signoff marks those rows "met on the schematic" because two blocks
+are schematics. Each figure is marked:
+
+- **extracted**: the whole buffer on transistors, stages extracted;
+- **model**: the Python model of `model/`, whose parameters come from block
+  runs at nets at the same corner, stages extracted (see "The model").
+
+Corners: tt (tt, 1.8 V, 27 C), ss_hot (ss, 1.62 V, 125 C, R and C high),
+ss_cold (ss, 1.62 V, -40 C, R and C high), ff_cold (ff, 1.98 V, -40 C, R and
+C low). The crossings are in "Crossings" below.
 
 ## Pins
 
@@ -31,19 +58,21 @@ model.
 | temperature | -40 to 125 C |
 | input | 0.9 to 1.1 V |
 | load | 2 pF |
+| source resistance into `in` | up to 1 kOhm (every bench uses 1 kOhm) |
 
 ## Characteristics
 
-Corners: tt (tt, 1.8 V, 27 C), ss_hot (ss, 1.62 V, 125 C, R and C high),
-ss_cold (ss, 1.62 V, -40 C, R and C high), ff_cold (ff, 1.98 V, -40 C, R and C
-low). Loop figures are the worst of in = 0.9, 1.0 and 1.1 V.
+Loop figures are the worst of in = 0.9, 1.0 and 1.1 V, the loop broken at
+`fb` (voltage and current injection). Settling is the 0.1% (0.2 mV) time of
+a 200 mV step, 0.9 to 1.1 V and back, the worse edge, timed from the edge's
+midpoint. All rows below are extracted.
 
 | parameter | tt | ss_hot | ss_cold | ff_cold | limit | unit |
 |---|---|---|---|---|---|---|
 | open-loop DC gain | 77.6 | 74.4 | 76.4 | 78.0 | at least 66 | dB |
 | unity-gain frequency, 2 pF | 13.7 | 10.5 | 12.2 | 18.3 | at least 8 | MHz |
 | phase margin, 2 pF | 71.3 | 76.9 | 79.8 | 64.3 | at least 55 | deg |
-| 0.1% settling, 200 mV step, worse edge | 51.1 | 82.9 | 81.4 | 44.2 | 150 (tt), 250 | ns |
+| 0.1% settling, 200 mV step | 51.1 | 82.9 | 81.4 | 44.2 | 150 (tt), 250 | ns |
 | ready after a 1 us supply ramp | 0.49 | 0.63 | 0.81 | 0.38 | at most 10 | us |
 | ready after a 100 us supply ramp | 0 | 0 | 0 | 0 | at most 10 | us |
 | start-up device current after start-up | 0.03 | 1.6 | 0.00006 | 0.0003 | at most 0.5 uA | pA |
@@ -52,7 +81,7 @@ low). Loop figures are the worst of in = 0.9, 1.0 and 1.1 V.
 | input noise at 100 kHz | 17.2 | 22.7 | 15.0 | 13.3 | at most 30 (stretch) | nV/rtHz |
 | supply rejection at DC | 88.3 | 84.4 | 93.3 | 89.6 | at least 60 (stretch) | dB |
 
-At tt only:
+At tt only (extracted):
 
 | parameter | value | limit |
 |---|---|---|
@@ -60,50 +89,122 @@ At tt only:
 | supply current, pd high | 0.35 nA | at most 1 uA (the project's own row) |
 | input offset, sigma of 30 fixed-seed mismatch samples (CI) | 1.40 mV | at most 2.5 mV |
 | input offset, sigma of 300 fixed-seed mismatch samples (`make offset300`) | 1.38 mV | |
+| input offset, sigma from the kit's mismatch coefficients (model) | 1.44 mV | |
+| systematic offset, out - in at 1.0 V (model's block run) | 0.05 mV | |
 
-The 30-sample sigma is what CI holds to the limit; a sigma from 30 samples
-is good to about 13%, so the 300-sample figure is the one to design with.
-Both runs use the extracted stages.
-
-The start-up device current is the largest magnitude from 10 us after the
-ramp or the release to the end of the run, worst of both ramps.
-
+A sigma from 30 samples is good to about 13%, so the 300-sample figure is
+the one to design with; the model's figure, from the kit's threshold
+mismatch slopes against the pair's and mirror's gate areas, lies 4% above
+it. The start-up device current is the largest magnitude from 10 us after
+the ramp or the release to the end of the run, worst of both ramps.
 "Ready" is the time from the end of the ramp, or from the release of pd,
-until `out` stays within 1% of its final value. After a 100 us ramp the
+until `out` stays within 1% of its final value; after a 100 us ramp the
 buffer is ready before the ramp ends, so the figure is 0.
 
-## Stage gains and layout
+![step at tt](step_tt.png)
 
-Each drawn stage has its own configuration, with zero DRC errors in KLayout's
-deck and Magic's full rules and an LVS match. Its gain is measured at 10 Hz
-in the whole buffer as a follower, with the test signal in series with `fb`;
-that stage is extracted and the other blocks are schematics.
+![step at ss_hot](step_ss_hot.png)
 
-| stage | area | gain | tt | ss_hot | ff_cold | limit |
-|---|---|---|---|---|---|---|
-| teak_ota | 1819 um2 | A1 = v(o1) / (v(in) - v(fb)) | 42.9 | 42.5 | 43.0 | at least 36 dB |
-| teak_cs | 3078 um2 | A2 = v(out) / v(o1) | 35.1 | 34.1 | 35.0 | at least 30 dB |
+The follower step at tt and at ss_hot, the slowest corner: transistors
+(extracted stages) with the model's step over them; each edge zoomed onto
+its 0.2 mV band (`make plots`, from `signoff sim ... model` at each corner).
 
-Areas are bounding boxes (limits 4000 and 6000 um2). In teak_ota the pair is
-drawn in two rows of common centroid (A B B A over B A A B) with end
-dummies, the mirror interdigitated with end dummies, and the cascodes as two
-mirrored islands with a dummy at each end. In teak_cs the Miller capacitor
-is one `cap_mim_m3_1` of 38 x 38 um. Its extraction reads 4.2% high: the
-device is 2.91 pF at tt, and Magic adds 123 fF between the plates. This is
-a property of the extraction (its met4 to met3 overlap rate), not of the
-drawing.
+![loop gain at three corners](loop_corners.png)
 
-![teak_ota](layout_teak_ota.png)
+Loop gain and phase at in = 1.0 V at tt, ss_hot and ff_cold (loop bench,
+extracted), with the model's loop dashed over each. The model's mirror path
+is fitted up to 300 MHz; above about 200 MHz, where |T| is under -35 dB, its
+delay term makes it depart from the transistors.
 
-![teak_cs](layout_teak_cs.png)
+![start-up](startup_tt.png)
 
-## Crossings
+Start-up at tt after 1 us and 100 us supply ramps, and after the release of
+power-down at 20 us (startup and wake benches, extracted). In power-down
+`out` floats on the load.
 
-The crossings of the ranges (fast and hot at both supplies, sf hot, sf and fs,
-slow MOS with low R and C, fast MOS with high R and C) were run outside CI
-with `make crossings`, on the same netlists. Every row held. The lowest gain
-was 70.98 dB (ff, 1.62 V, 125 C, in = 1.1 V) and the slowest settling 74.2 ns
-(ff, 1.98 V, -40 C, R and C high). See `notes/crossings.md`.
+## The model
+
+`model/buffer.py` holds the buffer's equations; `model/extract.py` fits
+their parameters; `model/bench.py` is signoff's command bench `model`. At
+each corner the bench simulates the four blocks through the corner's header
+and the same netlists as every other bench (the stages extracted), and reads
+every parameter at nets, never from a device:
+
+- AC admittances of the blocks joined at DC through 1 MH and driven port by
+  port through 1 F, at in = 0.9, 1.0 and 1.1 V: the pair's transadmittance
+  into an AC-shorted `o1` (gm1, and the mirror's path as a pole pm and a
+  delay td, the cascode nodes, fitted from 100 kHz to 300 MHz), the
+  conductance and capacitance at `o1`, `z`, `out`, `in` and `fb`, Rz and Cc
+  from the Miller branch, gm7, the second stage's feed-forward, and the bias
+  node `vbn`: its conductance, its capacitance, the tail's and the sink's
+  transconductance from it, and its coupling from `out`;
+- DC currents: the pair's current into `o1` against the differential input
+  (its tail bounds the slew) and the second stage's current into `out`
+  against `o1`, at 0.9 and 1.1 V;
+- `.noise` of each block at its shorted ports (the first stage referred to
+  its input, the second stage's and the bias block's noise currents);
+- one mirror device's gm at half the tail current, for the offset.
+
+The loop gain T(s) is the node equations of `in` (behind the bench's
+1 kOhm), `o1`, `z`, `out` and `vbn`, broken at `fb`; it carries the Miller
+pole, p2, the Rz zero, the mirror's pole, zero and delay, and the `vbn` pole
+with its coupling from `out`. The step is the same network in the time
+domain with the pair's and the second stage's DC currents in place of their
+transconductances, the mirror's pole following the square root of its
+current. Noise is the first stage's input noise plus the other blocks'
+currents through the closed loop, referred to the input. Static error is
+1 / (1 + A0); offset sigma is sqrt(2 s_pair^2 + 2 (gm3 / gm1)^2 s_mirror^2)
+with s = slope / sqrt(W L) from the kit's `models_global.spice`.
+
+### Agreement with the transistors
+
+Model against transistors at every CI corner (both from the CI run; the
+model bench runs the step bench's own deck for its reference):
+
+| corner | settling, transistors / model (error) | DC gain, dB | UGF, MHz | phase margin, deg | noise at 100 kHz, nV/rtHz |
+|---|---|---|---|---|---|
+| tt | 51.1 / 52.2 ns (2.2%) | 77.58 / 77.58 | 13.71 / 13.71 | 71.3 / 71.4 | 17.25 / 17.25 |
+| ss_hot | 82.9 / 84.7 ns (2.3%) | 74.41 / 74.41 | 10.48 / 10.46 | 76.9 / 77.1 | 22.66 / 22.66 |
+| ss_cold | 81.4 / 83.6 ns (2.7%) | 76.43 / 76.43 | 12.22 / 12.21 | 79.8 / 79.9 | 14.99 / 14.99 |
+| ff_cold | 44.2 / 44.0 ns (0.5%) | 77.96 / 77.96 | 18.34 / 18.39 | 64.3 / 64.5 | 13.33 / 13.33 |
+
+The locked row model_settle holds the settling error to 15% at every
+corner; the project's row model_phase_margin holds the model's own margin
+to 55 deg. With Cc at half its value (planted fault model_half_cc), the
+model read 33.5 to 53.0 deg over the four corners, and the fault was caught.
+`notes/failures.md` records the model's two earlier cuts (39% and 16% off).
+
+### Records from the model
+
+`make records` (model, tt, from a `signoff sim ... model --corner tt` run),
+0.1% settling against step size about 1.0 V, the band 0.1% of the step
+(the rise at the parameters of 1.1 V, the fall at those of 0.9 V):
+
+| step | 50 mV | 100 mV | 200 mV | 300 mV | 400 mV |
+|---|---|---|---|---|---|
+| rise, ns | 46.8 | 49.0 | 52.2 | 56.9 | 62.8 |
+| fall, ns | 46.9 | 44.0 | 37.0 | 55.9 | 65.3 |
+
+Small steps settle linearly (the loop's own time, about 47 ns); from
+300 mV the first stage slews longer (its tail current into Cc) and the time
+grows. The 200 mV fall is the fastest: its undershoot after the slew, about
+0.1 mV, stays inside the 0.2 mV band, so the first entry is the last.
+
+Input-referred noise density (model, tt): 926 nV/rtHz at 10 Hz (flicker),
+65.6 at 1 kHz, 17.2 at 100 kHz, 19.1 at 10 MHz. Integrated from 10 Hz to
+100 MHz: 136 uV rms at `out`; referred to the input, 819 uV rms, most of it
+above the loop's bandwidth, where the second stage's noise is divided by a
+falling |vo / vin|, so the output figure is the one to use.
+
+![noise](noise_tt.png)
+
+Input noise density at tt from `.noise` of the whole follower (noise
+bench, extracted) and the model's; they part only near 100 MHz.
+
+![offset](offset_tt.png)
+
+Offset of 300 fixed-seed samples at tt (`make offset300`, extracted) with
+the model's Gaussian.
 
 ## Power-down
 
@@ -123,18 +224,54 @@ current out of the pin in power-down is (`make pdleak`, extracted stages):
 Both flow out of `out` into the forcing source, so the CS device's leakage
 from vdd exceeds the load's to vss. No row binds them.
 
-## Plots
+## Layout
 
-Step at tt (`make sim`; extracted stages):
+Each drawn stage has its own configuration, with zero DRC errors in KLayout's
+deck and Magic's full rules and an LVS match. Its gain is measured at 10 Hz
+in the whole buffer as a follower, with the test signal in series with `fb`;
+that stage is extracted and the other blocks are schematics.
 
-![step](step_tt.png)
+| stage | area | gain | tt | ss_hot | ff_cold | limit |
+|---|---|---|---|---|---|---|
+| teak_ota | 1819 um2 | A1 = v(o1) / (v(in) - v(fb)) | 42.9 | 42.5 | 43.0 | at least 36 dB |
+| teak_cs | 3078 um2 | A2 = v(out) / v(o1) | 35.1 | 34.1 | 35.0 | at least 30 dB |
 
-Loop gain at tt, in = 1.0 V (`make plots`; extracted stages):
+Areas are bounding boxes (limits 4000 and 6000 um2). In teak_ota the pair is
+drawn in two rows of common centroid (A B B A over B A A B) with end
+dummies, the mirror interdigitated with end dummies, and the cascodes as two
+mirrored islands with a dummy at each end. In teak_cs the Miller capacitor
+is one `cap_mim_m3_1` of 38 x 38 um.
 
-![loop](loop_tt.png)
+![teak_ota](layout_teak_ota.png)
 
-## Not covered yet
+![teak_cs](layout_teak_cs.png)
 
-The buffer model, its agreement with the transistors (row model_settle) and
-the model's planted fault are not built. The bias blocks teak_bref and
-teak_bcas are not drawn, so their figures carry estimated wire loads.
+## Crossings
+
+The crossings of the ranges (fast and hot at both supplies, sf hot, sf and fs,
+slow MOS with low R and C, fast MOS with high R and C) were run outside CI
+with `make crossings`, on the same netlists. Every row held. The lowest gain
+was 70.98 dB (ff, 1.62 V, 125 C, in = 1.1 V) and the slowest settling 74.2 ns
+(ff, 1.98 V, -40 C, R and C high). See `notes/crossings.md`.
+
+## Sign-off
+
+`signoff run --release` on each configuration, last lines:
+
+RELEASE_LINES
+
+## Not covered
+
+- The extracted Cc reads high: the device is 2.91 pF at tt and Magic's
+  C-only extraction adds 123 fF between the plates (4.2% here; a 35 x 35 um
+  probe read 4.5% high). Every extracted figure carries that excess, which
+  lowers the UGF by about as much; the schematic's Cc is the drawn one.
+- ngspice has no periodic steady-state or periodic noise analysis, so no
+  figure covers noise folded by the column readout's sampling; the noise
+  figures are the stationary `.noise` of the follower.
+- The buffer has no logic, so there is no logic bench, no digital flow and
+  no logic fault.
+- The bias blocks teak_bref and teak_bcas are not drawn: their figures carry
+  estimated wire loads.
+- The model's settling records use the parameters of the nearest measured
+  level (0.9 or 1.1 V) for steps that end beyond it.

@@ -154,3 +154,32 @@ Attempts (schematic loop and step, with the pair at W=28):
   the UGF back after the wider pair) and Rz from l=6 to l=8 (about 2 / gm7).
   Worst figures on the schematic: 74.4 dB (ss_hot) at the CI corners, 71.0 dB
   (ff_hot_lv) at the crossings, 64.0 deg (ff_cold), 79 ns (ss_hot).
+
+## The model's settling against the transistors (row model_settle)
+
+The model (`model/`) takes every parameter from block runs at nets at the
+same corner and is held to the transistor step within 15%. Figures below
+are from `signoff sim signoff/teak_buffer.toml model --corner C`, stages
+extracted.
+
+- First cut: 71.2 ns against the transistors' 51.1 ns at tt (39% over), and
+  a UGF of 12.7 MHz against the loop bench's 13.7 MHz. Causes: Cc was read
+  at the AC point nearest 3 MHz (3.16 MHz) with the angular frequency of
+  3 MHz, 5% high; the pair's second half was fitted as one mirror pole,
+  which missed the measured transadmittance by 23% in its imaginary part at
+  1 MHz and more past 30 MHz; and the model had no input node, while the
+  bench's 1 kOhm source lets the pair's gate capacitance pull `in` by up to
+  2.6 mV during the slew (a transistor probe of `in` at tt). Fix: each
+  reading at the angular frequency of its own AC point; the mirror as a pole
+  and a delay (pm near 51 MHz, td near 1.55 ns at tt), which fits the
+  measured transadmittance from 100 kHz to 300 MHz to within 2% rms; `in`
+  as a node behind 1 kOhm with the pair's input capacitances to `in` and
+  `fb`. Then: tt 6.6%, ss_hot 3.5%, ss_cold 3.8%, ff_cold 16.3%.
+- At ff_cold the model's fall undershot by 10.1 mV against the transistors'
+  7.3 mV, and its second ring reached 0.23 mV, over the 0.2 mV band, where
+  the transistors' reached 0.12 mV: 51.4 ns against 44.2 ns. Cause: the
+  mirror's pole was taken as fixed, while in the fall xm2 carries the whole
+  tail and the mirror's gm, and so its pole, rises by about the square root
+  of two; in the rise xm2 turns off and the mirror slows. Fix: the mirror's
+  pole follows the square root of its current (strong inversion). Then:
+  tt 2.2%, ss_hot 2.3%, ss_cold 2.7%, ff_cold 0.5%.
