@@ -175,6 +175,7 @@ def main() -> int:
         "a0_db": loop.a0_db,
         "ugf_mhz": loop.ugf_hz * 1e-6,
         "pm_deg": loop.pm_deg,
+        "gain_error_ppm": 1e6 * buffer.static_error(loop.a0_db),
         "settle_ns": settle_ns,
         "transistor_settle_ns": transistor_ns,
         "settle_err_pct": abs(settle_ns - transistor_ns) / transistor_ns * 100,

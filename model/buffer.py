@@ -147,6 +147,11 @@ def margins(freq: np.ndarray, t: np.ndarray) -> Margins:
 LOOP_FREQ = np.logspace(-1, 9, 1001)
 
 
+def static_error(a0_db: float) -> float:
+    """The follower's static gain error, 1 / (1 + A0), with A0 from its dB figure."""
+    return 1 / (1 + 10 ** (a0_db / 20))
+
+
 def worst_margins(levels: list[Level]) -> Margins:
     """The worst gain, UGF and phase margin over the input levels, as the loop bench takes them."""
     if not levels:

@@ -91,6 +91,11 @@ def test_loop_gain_ugf_is_gm1_over_cc():
     assert m.pm_deg > 85
 
 
+def test_static_error_is_one_over_one_plus_a0():
+    assert buffer.static_error(20 * np.log10(999)) == pytest.approx(1e-3, rel=1e-9)
+    assert buffer.static_error(0.0) == pytest.approx(0.5, rel=1e-9)
+
+
 def test_worst_margins_pick_the_worst_level_in_either_order():
     fast, slow = one_pole(gm1=40e-6), one_pole(gm1=20e-6)
     for order in ([fast, slow], [slow, fast]):

@@ -168,6 +168,10 @@ model bench runs the step bench's own deck for its reference):
 | ss_cold | 81.4 / 83.6 ns (2.7%) | 76.43 / 76.43 | 12.22 / 12.21 | 79.8 / 79.9 | 14.99 / 14.99 |
 | ff_cold | 44.2 / 44.0 ns (0.5%) | 77.96 / 77.96 | 18.34 / 18.39 | 64.3 / 64.5 | 13.33 / 13.33 |
 
+The model's static gain error, 1 / (1 + A0), is 132, 190, 151 and 126 ppm
+at tt, ss_hot, ss_cold and ff_cold (`gain_error_ppm` of the model bench):
+0.13 to 0.19 mV on a 1.0 V reference.
+
 The locked row model_settle holds the settling error to 15% at every
 corner; the project's row model_phase_margin holds the model's own margin
 to 55 deg. With Cc at half its value (planted fault model_half_cc), the
