@@ -260,9 +260,19 @@ was 70.98 dB (ff, 1.62 V, 125 C, in = 1.1 V) and the slowest settling 74.2 ns
 
 ## Sign-off
 
-`signoff run --release` on each configuration, last lines:
+`signoff run --release` was run once on each configuration, with the
+sources of this datasheet (signoff 1.6c). Its last lines:
 
-RELEASE_LINES
+```
+SIGNOFF PASS teak_buffer: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+SIGNOFF PASS teak_ota: 6 passed; not applicable: lef, rebuilt, goals
+SIGNOFF PASS teak_cs: 5 passed; not applicable: lef, rebuilt, goals, faults
+```
+
+In the release run of `signoff/teak_buffer.toml`, 14 of 14 rows were met
+(the two stretch rows among them) and the three planted faults were caught;
+`signoff/pending` is empty. teak_ota's configuration also catches its own
+planted layout fault, pair_drains_swapped, by LVS.
 
 ## Not covered
 
