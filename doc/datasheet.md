@@ -196,9 +196,10 @@ grows. The 200 mV fall is the fastest: its undershoot after the slew, about
 
 Input-referred noise density (model, tt): 926 nV/rtHz at 10 Hz (flicker),
 65.6 at 1 kHz, 17.2 at 100 kHz, 19.1 at 10 MHz. Integrated from 10 Hz to
-100 MHz: 136 uV rms at `out`; referred to the input, 819 uV rms, most of it
-above the loop's bandwidth, where the second stage's noise is divided by a
-falling |vo / vin|, so the output figure is the one to use.
+100 MHz: 136 uV rms at `out` (the density times |vo / vin|); referred to
+the input, 819 uV rms, most of it from above the loop's bandwidth, where the
+input-referred density rises (plot below), so the output figure is the one
+to use.
 
 ![noise](noise_tt.png)
 
