@@ -49,14 +49,19 @@ def step(data_path, png_path):
         window = (time >= edge) & (time < edge + 0.9e-6)
         settled = out[(time >= edge + 0.9e-6) & (time < edge + 1.0e-6)].mean()
         axis.plot((time[window] - edge) * 1e9, (out[window] - settled) * 1e3)
-        for bound in (BAND, -BAND):
-            axis.axhline(bound * 1e3, color="grey", linestyle="--")
-        axis.set_ylim(-1, 1)
-        axis.set_xlim(0, 300)
-        axis.set_xlabel("time from edge (ns)")
-        axis.set_ylabel("out - settled (mV)")
-        axis.set_title(f"edge to {level} V, band 0.2 mV")
+        band_axis(axis, level)
     save(figure, png_path)
+
+
+def band_axis(axis, level):
+    """One edge's zoom: the 0.2 mV band, the first 300 ns, its labels."""
+    for bound in (BAND, -BAND):
+        axis.axhline(bound * 1e3, color="grey", linestyle=":")
+    axis.set_ylim(-1, 1)
+    axis.set_xlim(0, 300)
+    axis.set_xlabel("time from edge (ns)")
+    axis.set_ylabel("out - settled (mV)")
+    axis.set_title(f"edge to {level} V, band 0.2 mV")
 
 
 def table(path, columns):
@@ -113,13 +118,7 @@ def model_step(run_dir, png_path):
         model_tail = model[:, 0] >= HALF - SETTLED
         axis.plot((model[:, 0] - 0.5e-9) * 1e9, (model[:, 1] - model[model_tail, 1].mean()) * 1e3,
                   "--", color="C1", label="model")
-        for bound in (BAND, -BAND):
-            axis.axhline(bound * 1e3, color="grey", linestyle=":")
-        axis.set_ylim(-1, 1)
-        axis.set_xlim(0, 300)
-        axis.set_xlabel("time from edge (ns)")
-        axis.set_ylabel("out - settled (mV)")
-        axis.set_title(f"edge to {level} V, band 0.2 mV")
+        band_axis(axis, level)
     axes[2].legend(fontsize=8, loc="upper right")
     figure.suptitle(f"follower step, {model_record['corner']}, 2 pF", fontsize=10)
     save(figure, png_path)
