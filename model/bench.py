@@ -120,8 +120,8 @@ def block_noise(header: Path, netlist: Path, folder: Path) -> tuple[np.ndarray, 
     return freq, tables[0][:, 1], tables[1][:, 1], tables[2][:, 1]
 
 
-def mirror(header: Path, netlist: Path, folder: Path, it: float) -> float:
-    size = device_size(ROOT / "netlist/teak_ota.spice", "xm3")
+def mirror(header: Path, netlist: Path, folder: Path, size: dict[str, float], it: float) -> float:
+    """gm of one mirror device of this size at drain current it / 2."""
     work = folder / "mirror"
     params = {"w3": size["w"], "l3": size["l"], "nf3": size["nf"]}
     body = (spice.DECKS / "mirror_gm.sp").read_text()
@@ -155,15 +155,15 @@ def main() -> int:
     levels = {vin: block_ac(header, netlist, folder, vin) for vin in LEVELS}
     curves = {vin: block_dc(header, netlist, folder, levels[vin]) for vin in (0.9, 1.1)}
     freq, e_ota, i_cs, i_bias = block_noise(header, netlist, folder)
-    gm3 = mirror(header, netlist, folder, levels[1.0].it)
+    pair = device_size(ROOT / "netlist/teak_ota.spice", "xm1")
+    load = device_size(ROOT / "netlist/teak_ota.spice", "xm3")
+    gm3 = mirror(header, netlist, folder, load, levels[1.0].it)
     transistor_ns, transistor_wave = transistor_step(header, netlist, folder)
 
     loop = buffer.worst_margins(list(levels.values()))
     settle_ns, edges = model_settle(levels, curves)
     en = buffer.input_noise(levels[1.0], freq, e_ota, i_cs, i_bias)
     en_100k = float(np.exp(np.interp(np.log(NOISE_AT), np.log(freq), np.log(en))))
-    pair = device_size(ROOT / "netlist/teak_ota.spice", "xm1")
-    load = device_size(ROOT / "netlist/teak_ota.spice", "xm3")
     vos_sigma = buffer.offset_sigma(
         buffer.pelgrom(kit_slope("nfet_01v8_lvt"), pair["w"], pair["l"]),
         buffer.pelgrom(kit_slope("pfet_01v8_lvt"), load["w"], load["l"]),

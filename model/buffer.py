@@ -213,7 +213,6 @@ def pelgrom(slope_v_um: float, w_um: float, l_um: float) -> float:
 class Step:
     t: np.ndarray     # s, from the start of the edge
     vo: np.ndarray    # V, absolute
-    vin: np.ndarray   # V, absolute, the source
 
 
 def _static(p: Level, pair: Curve, cs: Curve, vin: float) -> np.ndarray:
@@ -315,7 +314,7 @@ def step(p: Level, pair: Curve, cs: Curve, v_from: float, v_to: float, dt_max: f
         t_out[k + 1], v_out[k + 1] = t + dt, x[3]
     if not np.all(np.isfinite(v_out)):
         raise ValueError("step: the model's output is not finite")
-    return Step(t=t_out, vo=p.vout + v_out, vin=p.vin + np.array([source(t) for t in t_out]))
+    return Step(t=t_out, vo=p.vout + v_out)
 
 
 def settle_time(t: np.ndarray, v: np.ndarray, band: float = BAND_V) -> float:

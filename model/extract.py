@@ -116,7 +116,7 @@ def fit_pair(freq: np.ndarray, gd: np.ndarray) -> tuple[float, float, float, flo
     delays = np.linspace(*TD_GRID)
     best = None
     for td in delays:
-        path = np.exp(-1j * np.outer(np.ones_like(poles), w) * td) / (1 + 1j * np.outer(1 / poles, w))
+        path = np.exp(-1j * w * td) / (1 + 1j * np.outer(1 / poles, w))
         rest = g - gm1 / 2 * (1 + path)
         cx = -(rest.imag @ w) / (w @ w)
         error = np.sum(np.abs(rest + 1j * np.outer(cx, w)) ** 2 / np.abs(g) ** 2, axis=1)
