@@ -1,12 +1,4 @@
-"""The model's command bench: python3 -m model.bench, run by signoff at each corner.
-
-It simulates the four blocks at nets through $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST in $SIGNOFF_DIR (AC admittances at in = 0.9, 1.0 and 1.1 V,
-DC currents at 0.9 and 1.1 V, .noise at 1.0 V, and one mirror device's gm
-for the offset), fits the model's parameters, runs the transistor follower
-step itself (the text of benches/step.sp), and prints the model's figures and
-settle_err_pct. Any failed simulation or unreadable figure exits non-zero.
-"""
+"""Model command bench."""
 
 import json
 import os

@@ -1,43 +1,4 @@
-"""Teak-Buffer's equations: the follower loop, its step, its noise and offset.
-
-Nodes: in (behind the bench's 1 kOhm source), o1 (first-stage output), z
-(between Rz and Cc), out, vbn (the tail and sink bias). Unknowns x = [vi, v1,
-vz, vo, vb] are deviations from the operating point at one input level;
-every parameter is a Level from model.extract, measured at nets.
-
-Small signal, currents into each node summing to zero (fb open, driven by vfb;
-the source vs behind RS):
-
-  in:  (1/RS + s Cii) vi + s Cif vfb = vs/RS
-  o1:  Yp vi + (g1 + s C1 + 1/Rz) v1 - vz/Rz + Yvb vb = -Yn vfb
-  z:   -v1/Rz + (1/Rz + s Cc) vz - s Cc vo = 0
-  out: s Cfi vi + (gm7 - s Cff) v1 - s Cc vz + (g2 + s Ct) vo + (gm8 - s C23) vb = 0
-  vbn: -s Cob vo + (gb + s (Cb + Cob)) vb = 0,      Ct = C2 + Cin + CL + Cc + Cob
-
-with the pair's second half through the mirror's pole pm and delay td:
-
-  Gd  = gm1/2 (1 + M),  M = exp(-s td) / (1 + s/pm),  less s Cx
-  Yp  = Gd + s Ccm,     Yn = -Gd + s Ccm
-  Yvb = gbt + gmt/2 (1 - M)
-
-Loop gain T = -vo/vfb at vs = 0 (the follower's loop broken at fb, fb's own
-capacitance left on out), as the loop bench takes it. The step is the same
-network in the time domain with the pair's and the second stage's DC
-currents in place of gm1 vid and gm7 v1, so that the tail current and the
-sink bound the slew:
-
-  i1 = (gmt vb + Ip(vi - vo)) / 2,   i2 = (gmt vb - Ip(vi - vo)) / 2
-  dm/dt = pm sqrt(Im / Im0) (i2(t - td) - m)            the mirror's output
-  Cii dvi/dt + Cif dvo/dt = (vs - vi)/RS
-  C1 dv1/dt + (Ccm - Cx) dvi/dt + (Ccm + Cx) dvo/dt = -(i1 - m) - g1 v1 - gbt vb - (v1 - vz)/Rz
-  Cc d(vz - vo)/dt = (v1 - vz)/Rz
-  Ct dvo/dt + Cfi dvi/dt - Cff dv1/dt - Cc dvz/dt - C23 dvb/dt = -Ics(v1) - g2 vo - gm8 vb
-  (Cb + Cob) dvb/dt - Cob dvo/dt = -gb vb
-
-where the mirror's pole follows its device's gm, the square root of its
-current Im = It/2 + m in strong inversion (Im0 = It/2 at rest): faster when
-the pair's whole tail runs through xm2 (the fall), slower as xm2 turns off.
-"""
+"""Buffer equations."""
 
 from dataclasses import dataclass
 

@@ -1,11 +1,4 @@
-"""The model's parameters, measured at nets in the block runs.
-
-blocks_ac.sp drives each port of the four blocks through 1 F from its own
-source, so one AC run per source gives one column of the admittance matrix:
-Y[port, source] is the current into the block at port (minus the current of
-that port's source). Conductances are read at the lowest frequency (1 kHz),
-capacitances at 1 MHz, the Miller branch at 3 MHz. No device is probed.
-"""
+"""Model parameters from the block runs."""
 
 from dataclasses import dataclass, asdict
 from pathlib import Path
@@ -68,6 +61,8 @@ class Level:
 
 def admittances(folder: Path) -> tuple[np.ndarray, dict[tuple[str, str], np.ndarray]]:
     """Frequencies and Y[port, source] from the y_<source>.txt files."""
+    # Each port is driven through 1 F from its own source, so one AC run per
+    # source is one column of Y; the source's own current is taken off.
     y: dict[tuple[str, str], np.ndarray] = {}
     freq = None
     for source, name in SOURCES.items():

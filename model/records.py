@@ -1,13 +1,4 @@
-"""Records too long for CI, from the model: python3 -m model.records RUN_FOLDER
-
-RUN_FOLDER is a model bench run (signoff sim ... model --corner C); the
-block runs it holds are read again, nothing is simulated here. Prints:
-- the 0.1% settling time of the follower against step size, 50 to 400 mV
-  about 1.0 V (band 0.1% of the step; the rise at the parameters of
-  in = 1.1 V, the fall at those of 0.9 V, the nearest measured levels);
-- the input-referred noise density at a few frequencies, and its integral
-  from 10 Hz to 100 MHz, referred to the input and at out (through |vo/vs|).
-"""
+"""Model records outside CI."""
 
 import sys
 from pathlib import Path

@@ -1,8 +1,4 @@
-"""ngspice runs of the model's block decks, and their output.
-
-Every failure raises SpiceError: a missing ngspice, a non-zero exit, an error
-in the log, a missing or garbled output file. Nothing here returns a default.
-"""
+"""ngspice runs of the model decks."""
 
 import re
 import subprocess

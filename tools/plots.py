@@ -1,8 +1,4 @@
-"""Plots of the benches and the model for the datasheet, and of the drawn blocks.
-
-Every command reads the files that signoff sim runs leave and writes one PNG;
-a file that is missing or holds too little stops it with a non-zero exit.
-"""
+"""Datasheet plots."""
 
 import json
 import re

@@ -1,4 +1,4 @@
-"""Shared set-up for the gm/ID tool tests."""
+"""gm/ID test set-up."""
 
 import os
 import stat

@@ -1,4 +1,4 @@
-"""Square-law stand-in for ngspice in batch mode."""
+"""Square-law ngspice stand-in."""
 
 import os
 import re

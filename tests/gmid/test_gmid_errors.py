@@ -1,4 +1,4 @@
-"""Failures in ngspice output, logs and model files."""
+"""gm/ID failures on bad input."""
 
 import numpy as np
 import pytest

@@ -1,4 +1,4 @@
-"""One small ngspice sweep on the SKY130 models."""
+"""gm/ID sweep on the kit."""
 
 import numpy as np
 import pytest

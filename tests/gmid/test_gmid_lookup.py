@@ -1,4 +1,4 @@
-"""Interpolated lookups on small hand-made tables."""
+"""gm/ID table lookups."""
 
 import numpy as np
 import pytest

@@ -1,4 +1,4 @@
-"""Known answers from a square-law device through the table path."""
+"""gm/ID square-law answers."""
 
 import math
 

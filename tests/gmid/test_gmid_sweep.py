@@ -1,4 +1,4 @@
-"""Table build entry point with a stand-in simulator."""
+"""gm/ID sweep entry point."""
 
 import json
 

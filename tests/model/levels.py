@@ -1,4 +1,4 @@
-"""Hand-made model levels with known answers (no simulation)."""
+"""Hand-made model levels."""
 
 import numpy as np
 

@@ -1,4 +1,4 @@
-"""The model's equations against known answers."""
+"""Model equations."""
 
 import numpy as np
 import pytest

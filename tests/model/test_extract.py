@@ -1,4 +1,4 @@
-"""The model's parameter fits and its readers of ngspice output."""
+"""Model fits and readers."""
 
 import numpy as np
 import pytest

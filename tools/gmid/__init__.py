@@ -1,1 +1,1 @@
-"""gm/ID and intrinsic-gain tables for the SKY130 MOS devices."""
+"""gm/ID tables."""

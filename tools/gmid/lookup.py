@@ -1,4 +1,4 @@
-"""Look up gm/ID table entries."""
+"""gm/ID table lookup."""
 
 import argparse
 import math

@@ -1,4 +1,4 @@
-"""ngspice decks, runs and output parsing."""
+"""gm/ID ngspice runs."""
 
 import re
 import subprocess

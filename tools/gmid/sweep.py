@@ -1,4 +1,4 @@
-"""Build the gm/ID tables with ngspice."""
+"""gm/ID table sweep."""
 
 import argparse
 import json

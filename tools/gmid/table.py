@@ -1,4 +1,4 @@
-"""gm/ID table extraction and storage."""
+"""gm/ID table storage."""
 
 import csv
 import math
