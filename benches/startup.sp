@@ -1,6 +1,12 @@
 * startup bench: follower from zero charge after a supply ramp
 .include ../netlist/teak_buffer.spice
 
+* leaf blocks; the configuration replaces those it lists
+.include ../netlist/teak_bref.spice
+.include ../netlist/teak_bcas.spice
+.include ../netlist/teak_ota.spice
+.include ../netlist/teak_cs.spice
+
 * supply ramps from zero in tramp; tref carries tramp to the measures
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 vtref tref 0 {tramp}
@@ -12,10 +18,17 @@ rsrc src in 1k
 xdut vdd 0 in out out pd teak_buffer
 cload out 0 2p
 
+* a copy of the start-up sense resistor under 1 uA gives its value at this corner
+icsense 0 csense 1u
+xrcsense csense 0 0 sky130_fd_pr__res_high_po w=0.35 l=2
+
+* gear: trapezoidal integration rings on the sense nodes, which carry almost no capacitance
+.option method=gear
+
 .tran 10n {tramp+50u} 0 20n uic
 
 .control
-save v(out) v(tref) @m.xdut.xref.xmsu.msky130_fd_pr__nfet_01v8[id]
+save v(out) v(tref) v(csense) v(xdut.xref.su_sense)
 * the supply too, for the datasheet's start-up plot
 save v(vdd)
 run
@@ -37,9 +50,10 @@ if t_ready_s lt 0
   let t_ready_s = 0
 end
 
-* largest start-up device current from 10 us after the ramp
+* largest start-up device current from 10 us after the ramp, as the drop across its sense resistor
+let r_sense = v(csense)[length(time)-1]/1u
 let late = time ge t_ramp + 10u
-let i_su_ua = 1e6*vecmax(abs(@m.xdut.xref.xmsu.msky130_fd_pr__nfet_01v8[id])*late)
+let i_su_ua = 1e6*vecmax(abs(v(xdut.xref.su_sense))*late)/r_sense
 
 * report only when out ends within 10 mV of in
 if abs(off_mv) lt 10

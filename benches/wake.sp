@@ -11,17 +11,25 @@ rsrc src in 1k
 xdut vdd 0 in out out pd teak_buffer
 cload out 0 2p
 
+* a copy of the two sense resistors under 1 uA gives their value at this corner
+icsense 0 csense 1u
+xrcsense csense 0 0 sky130_fd_pr__res_high_po w=0.35 l=2
+
+* gear: trapezoidal integration rings on the sense nodes, which carry almost no capacitance
+.option method=gear
+
 .control
-save v(out) @m.xdut.xref.xmsu.msky130_fd_pr__nfet_01v8[id] @m.xdut.xref.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
+save v(out) v(csense) v(xdut.xref.su_sense) v(xdut.xref.ref_sense)
 * the supply and pd too, for the datasheet's start-up plot
 save v(vdd) v(pd)
 tran 10n 60u 0 20n uic
 wrdata wake_out.txt v(out) v(vdd) v(pd)
 let t_release = 20.0005u
 
-* reference current just before release
-meas tran i_ref avg @m.xdut.xref.xmn1.msky130_fd_pr__nfet_01v8_lvt[id] from=19u to=20u
-let i_ref_off_na = 1e9*abs(i_ref)
+* reference current just before release, as the drop across xmn1's sense resistor
+let r_sense = v(csense)[length(time)-1]/1u
+meas tran v_ref avg v(xdut.xref.ref_sense) from=19u to=20u
+let i_ref_off_na = 1e9*abs(v_ref)/r_sense
 print i_ref_off_na
 
 * final value over the last microsecond
@@ -39,7 +47,7 @@ end
 
 * largest start-up device current from 10 us after release
 let late = time ge t_release + 10u
-let i_su_ua = 1e6*vecmax(abs(@m.xdut.xref.xmsu.msky130_fd_pr__nfet_01v8[id])*late)
+let i_su_ua = 1e6*vecmax(abs(v(xdut.xref.su_sense))*late)/r_sense
 
 * report only a true restart from the zero-current state that ends within 10 mV of in
 if abs(off_mv) lt 10 and i_ref_off_na lt 10

@@ -1,4 +1,4 @@
-"""Bench decks with a stand-in for the buffer."""
+"""Bench decks on stand-ins."""
 
 import re
 import subprocess
@@ -6,6 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 BUFFER_INCLUDE = ".include ../netlist/teak_buffer.spice"
+LEAF_INCLUDE = re.compile(r"^\.include \.\./netlist/teak_\w+\.spice\n", re.MULTILINE)
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -14,9 +15,13 @@ def splice(bench, stand_in, params):
     text = (ROOT / "benches" / bench).read_text()
     if text.count(BUFFER_INCLUDE) != 1:
         raise ValueError(f"{bench}: expected one line '{BUFFER_INCLUDE}'")
+    text = text.replace(BUFFER_INCLUDE, "@stand_in@")
+
+    # drop the leaf blocks' schematics, which the stand-in replaces
+    text = LEAF_INCLUDE.sub("", text)
     lines = [f".param {name}={value}" for name, value in params.items()]
     lines.append(f".include {ROOT / 'tests' / 'cases' / stand_in}")
-    return text.replace(BUFFER_INCLUDE, "\n".join(lines))
+    return text.replace("@stand_in@", "\n".join(lines))
 
 
 def run(bench, stand_in, workdir, **params):

@@ -1,4 +1,4 @@
-"""Loop bench measures on two-pole stand-ins."""
+"""Loop bench measures."""
 
 import numpy as np
 import pytest

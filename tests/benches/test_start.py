@@ -1,4 +1,4 @@
-"""Startup and wake bench measures on a stand-in with a known start."""
+"""Start-up and wake bench measures."""
 
 import math
 
@@ -8,7 +8,7 @@ from tests.benches.deck import run
 
 TAU = 2e-6
 READY = TAU * math.log(100)
-NOMINAL = dict(gate_off=0, out_shift=0)
+NOMINAL = dict(ref_off=0, out_shift=0)
 SHORT_RAMP_PULSES = dict(big_start="2u", big_end="8u", late_start="30u", late_end="35u")
 WAKE_PULSES = dict(big_start="22u", big_end="28u", late_start="35u", late_end="40u")
 
@@ -29,7 +29,7 @@ def test_startup(tmp_path, tramp, pulses):
 
 def test_startup_off_target_gives_no_figures(tmp_path):
     figures, log = run("startup.sp", "start_stand_in.spice", tmp_path, tramp="1u",
-                       **SHORT_RAMP_PULSES, gate_off=0, out_shift=0.02)
+                       **SHORT_RAMP_PULSES, ref_off=0, out_shift=0.02)
     assert figures["off_mv"] == pytest.approx(20, abs=0.1)
     assert not {"t_ready_us", "i_su_ua"} & figures.keys()
     assert "no figures" in log
@@ -44,7 +44,7 @@ def test_wake(tmp_path):
 
 def test_wake_from_a_running_reference_gives_no_figures(tmp_path):
     figures, log = run("wake.sp", "start_stand_in.spice", tmp_path, **WAKE_PULSES,
-                       gate_off=0.5316, out_shift=0)
+                       ref_off="50n", out_shift=0)
     assert figures["i_ref_off_na"] == pytest.approx(50, rel=0.02)
     assert not {"t_ready_us", "i_su_ua"} & figures.keys()
     assert "no figures" in log

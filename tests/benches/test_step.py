@@ -1,4 +1,4 @@
-"""Step bench measures on RC stand-ins."""
+"""Step bench measures."""
 
 import math
 

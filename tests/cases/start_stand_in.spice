@@ -1,25 +1,17 @@
 * start_stand_in: teak_buffer stand-in with a known start and known start-up current
 
-* level-1 devices under the kit's names, so that the benches' probes resolve
-.model stand_in_nmos nmos level=1 vto=0.5 kp=100u lambda=0
-.subckt sky130_fd_pr__nfet_01v8 d g s b
-vbulk bulk 0 -2
-msky130_fd_pr__nfet_01v8 d g s bulk stand_in_nmos w=1u l=1u
-.ends sky130_fd_pr__nfet_01v8
-.subckt sky130_fd_pr__nfet_01v8_lvt d g s b
-vbulk bulk 0 -2
-msky130_fd_pr__nfet_01v8_lvt d g s bulk stand_in_nmos w=1u l=1u
-.ends sky130_fd_pr__nfet_01v8_lvt
+* sense resistors and the benches' copy of them, 3 kOhm
+.subckt sky130_fd_pr__res_high_po r0 r1 b w=1 l=1
+rbody r0 r1 3k
+.ends sky130_fd_pr__res_high_po
 
 * start-up device: +50 uA from big_start to big_end, then -2 uA from late_start to late_end
-* reference device: its gate sits at gate_off while pd is high
+* reference branch: ref_off while pd is high, 12.5 uA once it is low
 .subckt teak_bref vdd vss pd
-vdrain drain 0 pwl(0 0 {big_start} 0 {big_start+1n} 1 {big_end} 1 {big_end+1n} 0 {late_start} 0 {late_start+1n} -1 {late_end} -1 {late_end+1n} 0)
-vgate gate 0 pwl(0 0 {big_start} 0 {big_start+1n} 1.5 {big_end} 1.5 {big_end+1n} 0 {late_start} 0 {late_start+1n} -0.3 {late_end} -0.3 {late_end+1n} 0)
-xmsu drain gate 0 0 sky130_fd_pr__nfet_01v8
-bref_gate rgate 0 v = v(pd) > 0.9 ? gate_off : 1.0
-vref_drain rdrain 0 1
-xmn1 rdrain rgate 0 0 sky130_fd_pr__nfet_01v8_lvt
+isu 0 su_sense pwl(0 0 {big_start} 0 {big_start+1n} 50u {big_end} 50u {big_end+1n} 0 {late_start} 0 {late_start+1n} -2u {late_end} -2u {late_end+1n} 0)
+xrsu su_sense 0 0 sky130_fd_pr__res_high_po w=0.35 l=2
+bref 0 ref_sense i = v(pd) > 0.9 ? ref_off : 12.5u
+xrs ref_sense 0 0 sky130_fd_pr__res_high_po w=0.35 l=2
 .ends teak_bref
 
 * out runs to in + out_shift through 1 MOhm (2 us on the 2 pF load) once vdd is
