@@ -33,15 +33,17 @@ plots: layout offset300
 		$(PLOTRUNS)/startup_tt/spec/startup/tt_tramp_100u/startup_out.txt $(PLOTRUNS)/wake_tt/spec/wake/tt/wake_out.txt doc/startup_tt.png
 	$(PYTHON) tools/plots.py noise $(PLOTRUNS)/noise_tt/spec/noise/tt/noise_spectrum.txt $(PLOTRUNS)/model_tt/spec/model/tt doc/noise_tt.png
 	$(PYTHON) tools/plots.py offset build/signoff/teak_buffer.sim.offset/spec/offset $(PLOTRUNS)/model_tt/spec/model/tt doc/offset_tt.png
-	$(PYTHON) tools/plots.py layout build/gds/teak_ota.gds doc/layout_teak_ota.png
-	$(PYTHON) tools/plots.py layout build/gds/teak_cs.gds doc/layout_teak_cs.png
+	@for block in teak_bref teak_bcas teak_ota teak_cs teak_buffer; do \
+		echo "$(PYTHON) tools/plots.py layout build/gds/$$block.gds doc/layout_$$block.png"; \
+		$(PYTHON) tools/plots.py layout build/gds/$$block.gds doc/layout_$$block.png || exit 1; \
+	done
 
 # gm/ID and intrinsic-gain tables
 tables:
 	$(PYTHON) -m tools.gmid.sweep --out build/gmid
 
 # drawn blocks, into build/gds/
-LAYOUTS := layout/teak_ota.py layout/teak_cs.py
+LAYOUTS := layout/teak_bref.py layout/teak_bcas.py layout/teak_ota.py layout/teak_cs.py
 layout:
 	@mkdir -p build/gds
 	@for script in $(LAYOUTS); do \

@@ -1,6 +1,12 @@
 * headroom bench: least margin over Vdsat of the saturated devices
 .include ../netlist/teak_buffer.spice
 
+* leaf blocks; the configuration replaces those it lists
+.include ../netlist/teak_bref.spice
+.include ../netlist/teak_bcas.spice
+.include ../netlist/teak_ota.spice
+.include ../netlist/teak_cs.spice
+
 * supplies
 vdd vdd 0 {vdd}
 vpd pd 0 0
@@ -31,12 +37,29 @@ let dc_ok = abs(v(out_lo) - v(in_lo)) lt 10m and abs(v(out_mid) - v(in_mid)) lt 
 let margin_min_mv = 1e6
 set worst = none
 foreach level lo mid hi
-  foreach dev xota.xm1.msky130_fd_pr__nfet_01v8_lvt xota.xm2.msky130_fd_pr__nfet_01v8_lvt xota.xm0a.msky130_fd_pr__nfet_01v8 xota.xm3.msky130_fd_pr__pfet_01v8_lvt xota.xm4.msky130_fd_pr__pfet_01v8_lvt xota.xm5.msky130_fd_pr__pfet_01v8_lvt xota.xm6.msky130_fd_pr__pfet_01v8_lvt xcs.xm7.msky130_fd_pr__pfet_01v8_lvt xcs.xm8a.msky130_fd_pr__nfet_01v8 xbcas.xmb1.msky130_fd_pr__nfet_01v8 xbcas.xmb2.msky130_fd_pr__nfet_01v8 xbcas.xmb3.msky130_fd_pr__pfet_01v8_lvt xref.xmp1a.msky130_fd_pr__pfet_01v8_lvt xref.xmp2a.msky130_fd_pr__pfet_01v8_lvt xref.xmn1.msky130_fd_pr__nfet_01v8_lvt xref.xmn2a.msky130_fd_pr__nfet_01v8_lvt xref.xmp3a.msky130_fd_pr__pfet_01v8_lvt
+  foreach dev xota.xm1.msky130_fd_pr__nfet_01v8_lvt xota.xm2.msky130_fd_pr__nfet_01v8_lvt xota.xm0a.msky130_fd_pr__nfet_01v8 xota.xm3.msky130_fd_pr__pfet_01v8_lvt xota.xm4.msky130_fd_pr__pfet_01v8_lvt xota.xm5.msky130_fd_pr__pfet_01v8_lvt xota.xm6.msky130_fd_pr__pfet_01v8_lvt xcs.xm7.msky130_fd_pr__pfet_01v8_lvt xcs.xm8a.msky130_fd_pr__nfet_01v8 xref.xmp1a.msky130_fd_pr__pfet_01v8_lvt xref.xmp2a.msky130_fd_pr__pfet_01v8_lvt xref.xmn1.msky130_fd_pr__nfet_01v8_lvt xref.xmn2a.msky130_fd_pr__nfet_01v8_lvt xref.xmp3a.msky130_fd_pr__pfet_01v8_lvt
     let margin_mv = 1000*(abs(@m.xdut_{$level}.{$dev}[vds]) - abs(@m.xdut_{$level}.{$dev}[vdsat]))
     echo "margin $level $dev $&margin_mv mV"
     if margin_mv lt margin_min_mv
       let margin_min_mv = margin_mv
       set worst = "$level $dev"
+    end
+  end
+
+  * teak_bcas at its nets, since a drawn block's devices are renumbered: the tail unit xm0a
+  * has xmb1's and xmb2's gate, size and current, and xm5, which the diode xmb3 copies,
+  * stands for xmb3's Vdsat; rb is labelled in the layout
+  let vdsat_unit = @m.xdut_{$level}.xota.xm0a.msky130_fd_pr__nfet_01v8[vdsat]
+  let vdsat_cascode = abs(@m.xdut_{$level}.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let xmb1 = v(xdut_{$level}.iref) - vdsat_unit
+  let xmb2 = v(xdut_{$level}.vbpc) - vdsat_unit
+  let xmb3 = v(xdut_{$level}.xbcas.rb) - v(xdut_{$level}.vbpc) - vdsat_cascode
+  foreach dev xmb1 xmb2 xmb3
+    let margin_mv = 1000*$dev
+    echo "margin $level xbcas.$dev $&margin_mv mV"
+    if margin_mv lt margin_min_mv
+      let margin_min_mv = margin_mv
+      set worst = "$level xbcas.$dev"
     end
   end
 end

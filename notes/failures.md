@@ -183,3 +183,17 @@ extracted.
   of two; in the rise xm2 turns off and the mirror slows. Fix: the mirror's
   pole follows the square root of its current (strong inversion). Then:
   tt 2.2%, ss_hot 2.3%, ss_cold 2.7%, ff_cold 0.5%.
+
+## Start-up current read as 0.8 uA through its sense resistor
+
+With the start-up device's current read as the drop across a kit resistor
+at `su_sense` (so that the drawn reference can be probed at nets), the wake
+bench read 0.80 uA at tt and 0.73 uA at ff_cold after start-up, where the
+device probe in the same run read 2.9e-8 and 3.3e-10 uA.
+
+Cause: `su_sense` carries almost no capacitance, and the trapezoidal rule
+rang on it at +-2.35 mV, alternating from one time step to the next.
+
+Fix: the startup and wake benches integrate with gear. The net reading then
+equalled the device probe to five digits at the four CI corners
+(`notes/teak_bref.md`).
