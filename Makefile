@@ -43,7 +43,7 @@ tables:
 	$(PYTHON) -m tools.gmid.sweep --out build/gmid
 
 # drawn blocks, into build/gds/
-LAYOUTS := layout/teak_bref.py layout/teak_bcas.py layout/teak_ota.py layout/teak_cs.py
+LAYOUTS := layout/teak_bref.py layout/teak_bcas.py layout/teak_ota.py layout/teak_cs.py layout/teak_buffer.py
 layout:
 	@mkdir -p build/gds
 	@for script in $(LAYOUTS); do \
