@@ -13,10 +13,17 @@ circuit, or its reason for no fix is given. No limit was eased.
 The last column names the test or run that covers each finding and what it
 read. "CI run" is ``make test`` as ``.ci/run`` calls it: ``signoff run`` on
 each configuration in ``signoff/``. In ``signoff/teak_buffer.toml`` the
-benches simulate teak_ota and teak_cs from their C-only extraction and
-teak_bref and teak_bcas from their schematics, at tt, ss_hot, ss_cold and
-ff_cold. "Crossing run" is ``make crossings`` (``notes/crossings.md``),
+benches simulate all four blocks, teak_bref, teak_bcas, teak_ota and
+teak_cs, from the C-only extraction of their layouts, at tt, ss_hot, ss_cold
+and ff_cold. "Crossing run" is ``make crossings`` (``notes/crossings.md``),
 outside CI, with the same netlists.
+
+A fourth review (V1 to V5) read the plan of the two variants and of the
+drawn bias blocks. V4 concerns the drawn reference and is covered by the CI
+run; V1, V2, V3 and V5 concern teak_buffer_trim, whose parts (the
+calibration logic, the trim DAC and the input switches) are not built yet,
+so no test or run covers them: their fixes are the plan's, and each is
+listed under ``teak_buffer_trim`` in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -36,12 +43,12 @@ outside CI, with the same netlists.
      - ff_cold: UGF near 19 MHz with the 2 pF load fixed; with 0.3 pF on ``o1``, p2 is 1.5 x UGF and PM about 54 deg
      - high
      - p2 budget includes C1; pole ratios at ff_cold, minimum UGF at ss_hot
-     - rows phase_margin and unity_gain_freq, extracted stages. CI run: 64.3 deg at ff_cold, 10.48 MHz at ss_hot (the worst of each)
+     - rows phase_margin and unity_gain_freq, extracted stages. CI run: 64.3 deg at ff_cold, 10.46 MHz at ss_hot (the worst of each)
    * - R3
      - tt: a 40 V/us slew target forced Cc under 1 pF, so the mirror's offset share put its pole at 1.2 x UGF
      - medium
      - Cc 2.9 pF, tail 40 uA; offset split between pair and mirror; mirror pole at least 3 x UGF
-     - rows offset_sigma, phase_margin and model_settle. CI run: 1.40 mV sigma of 30 samples, 64.3 deg at ff_cold; the model, which carries the mirror's pole, zero and delay, within 2.7% of the transistors' settling at every corner
+     - rows offset_sigma, phase_margin and model_settle. CI run: 1.47 mV sigma of 30 samples, 64.3 deg at ff_cold; the model, which carries the mirror's pole, zero and delay, within 2.7% of the transistors' settling at every corner
    * - R4
      - default tolerances allow about 1 mV on ``out``, five times the 0.2 mV band
      - high
@@ -51,7 +58,7 @@ outside CI, with the same netlists.
      - a PMOS pull-up on ``pd`` holds ``vbpc`` at vdd while the buffer is on
      - high
      - teak_bcas takes ``pd`` and ``pdb``, teak_cs takes ``pdb``
-     - row pd_current and every normal-mode row. CI run: 0.35 nA with pd high at tt; every normal-mode row met
+     - row pd_current and every normal-mode row. CI run: 0.36 nA with pd high at tt; every normal-mode row met
    * - R6
      - ss_cold, 1.62 V, in = 1.1 V: a ``pfet_01v8`` mirror needs Vsg 1.33 V and leaves the pair in triode
      - high
@@ -66,42 +73,42 @@ outside CI, with the same netlists.
      - a dead start-up reads t_ready = 0 on a floating out; a signed current reads below zero while microamps flow
      - high
      - no figure unless out ends within 10 mV of in; i_su is the largest magnitude; fault startup_never_fires
-     - startup and wake benches; ``tests/benches/test_start.py``. CI run: fault startup_never_fires caught by wake_ready (no figure at three of four corners)
+     - startup and wake benches; ``tests/benches/test_start.py``. CI run: fault startup_never_fires caught by wake_ready (no figure at any of the four corners)
    * - R9
      - series switches leave the mirror gates charged, so release restarts without the start-up device
      - high
      - clamps put the reference in its zero-current state; wake prints the reference current before release
-     - wake bench (no figure above 10 nA before release); CI run: both start-up faults caught, startup_never_off by wake_device_off at 3.3 to 13.3 uA
+     - wake bench (no figure above 10 nA before release); CI run: both start-up faults caught, startup_never_off by wake_device_off at 3.3 to 12.6 uA
    * - R10
      - ff, 125 C, 1.98 V: an lvt or short start-up device leaks near 0.5 uA
      - medium
      - start-up device and clamps standard Vt, L at least 1 um; leakage crossings
-     - crossing run: start-up device at most 6.8 pA after start-up, power-down supply current at most 0.041 uA
+     - crossing run: start-up device at most 6.5 pA after start-up, power-down supply current at most 0.048 uA
    * - S1
      - ss, R and C low, 125 C, 1.62 V: the constant-gm reference lowers gm/ID about 26%, said to take the gain under 66 dB and the pair's margin at in = 1.1 V; no crossing named that temperature and supply
      - medium
      - the crossing ss_rclow_hot is named, with every bench of ``make crossings``
-     - crossing run: 71.23 dB, 66.7 deg, 49.4 ns; ``make headroom``: tail 67 mV at in = 0.9 V
+     - crossing run: 71.24 dB, 66.6 deg, 49.4 ns; ``make headroom``: tail 67 mV at in = 0.9 V
    * - S2
      - the loop rows bind on the extracted core, but only the schematic ran the loop bench, so layout capacitance on ``o1`` and the mirror gates could cost phase margin unseen
      - high
-     - teak_ota and teak_cs carry ``layout`` and ``parasitics = "c"`` in ``signoff/teak_buffer.toml``, so every bench simulates their extraction; a missing GDS fails ``spec``
-     - CI run: loop rows met on the extracted stages, 74.4 dB, 64.3 deg, 10.48 MHz worst
+     - every block carries ``layout`` and ``parasitics = "c"`` in ``signoff/teak_buffer.toml``, so every bench simulates its extraction; a missing GDS fails ``spec``
+     - CI run: loop rows met with all four blocks extracted, 74.4 dB, 64.3 deg, 10.46 MHz worst
    * - R11
      - tt step: after one overshoot the error falls with tau about 36 ns against the loop's 11 ns, so the first cut read 98 ns; ``vbn`` is kicked from ``out`` through the load units' Cgd and recovers through its 10 kOhm filter and the diode's 1/gm
      - high
      - three ``nfet_01v8_lvt`` gate capacitors (6 pF) on ``vbn`` in teak_bcas, sized with the drawn ``out``-to-``vbn`` coupling doubled; a 2.9 pF MIM was enough on the schematic but not once teak_cs was extracted (``notes/failures.md``)
-     - rows settle_typ and settle, extracted stages. CI run: 51.1 ns at tt, 82.9 ns at ss_hot (targets 75 and 110 ns); the step at tt in ``doc/step_tt.png``
+     - rows settle_typ and settle, all four blocks extracted. CI run: 51.1 ns at tt, 82.9 ns at ss_hot (targets 75 and 110 ns); the step at tt in ``doc/step_tt.png``. The assembled macro (``signoff/teak_buffer_macro.toml``, its routes extracted too): 50.9 ns at tt, 82.7 ns at ss_hot
    * - R12
      - a simple-mirror 5T+CS baseline read 1.7 to 2.2 dB more gain at equal currents; the first cut's pair at W=40 L=6 read +2.5 dB but 51.7 deg at ff_cold, the ``fb`` gate loading ``out``
      - medium
      - no gain from a longer pair; A2 from xm7 at L=1.5 with Cc and Rz retuned; targets A0 72 dB at the CI corners and 70 dB at the crossings, PM 60 deg
-     - loop rows, extracted stages. CI run: 74.4 dB (ss_hot), 64.3 deg (ff_cold). Crossing run: 70.98 dB (ff_hot_lv) lowest. The baseline is not rebuilt here
+     - loop rows, all four blocks extracted. CI run: 74.4 dB (ss_hot), 64.3 deg (ff_cold). Crossing run: 70.99 dB (ff_hot_lv) lowest. The baseline is not rebuilt here
    * - R13
      - ff_hot_lv: cascode xm5 0.01 V under Vdsat, loop gain 69.0 dB; ss_rclow_hot: tail 0.034 V over Vdsat at in = 0.9 V
      - medium
      - mirror W=28 L=2 (larger Vsg3 - Vdsat3), cascodes W=224 L=0.5, xm7 at the mirror's current density so ``o1`` sits near ``nd``, pair W=28
-     - ``benches/headroom.sp`` by ``make headroom`` (schematic, device probes), at the CI corners, ss_rclow_hot and ff_hot_lv: least margin 55.3 mV (xm3, ff_hot_lv, in = 1.1 V); recorded in ``notes/crossings.md``
+     - ``benches/headroom.sp`` by ``make headroom`` (schematic: it probes devices of teak_ota, teak_cs and teak_bref), at the CI corners, ss_rclow_hot and ff_hot_lv: least margin 53.9 mV (xm3, ff_hot_lv, in = 1.1 V); recorded in ``notes/crossings.md``. CI run of ``signoff/teak_bcas.toml`` (teak_bcas extracted, read at its nets): least margin 57.9 mV at ff_cold
    * - R14
      - a Cc patch to the schematic alone either fails LVS (a crash, no catch) or changes nothing once teak_cs is drawn; a layout patch without a rebuild leaves the old GDS
      - medium
@@ -116,14 +123,39 @@ outside CI, with the same netlists.
      - the transistor 0.1% time was 19 to 25% above 6.91 / (2 pi UGF) at every corner (the R11 tail), which a two-pole model with a doublet cannot give; device probes void runs in drawn, renumbered blocks
      - high
      - the model's parameters are measured at nets; T(s) carries the bias node's pole and its coupling from ``out``, the mirror's pole and delay, and the input node behind the bench's 1 kOhm (``notes/failures.md``)
-     - CI run: the command bench ``model`` (``model/bench.py``) reads every parameter at nets in block runs through the corner's header and netlists, stages extracted; row model_settle met, 0.5 to 2.7% over the four corners. ``tests/model/``: tau ln 1000, slew dV / SR, a two-pole margin against a direct evaluation, garbled and missing ngspice output. Every CI bench on a drawn block probes nets only; the one device-probe deck, ``benches/headroom.sp``, runs with ``--schematic`` outside CI
+     - CI run: the command bench ``model`` (``model/bench.py``) reads every parameter at nets in block runs through the corner's header and netlists, stages extracted; row model_settle met, 0.5 to 2.7% over the four corners, all four blocks extracted. ``tests/model/``: tau ln 1000, slew dV / SR, a two-pole margin against a direct evaluation, garbled and missing ngspice output. Every CI bench reads a drawn block at its nets only: the startup and wake benches read the reference's currents at ``ref_sense`` and ``su_sense`` (V4); ``benches/headroom.sp`` reads teak_bcas at its nets and probes by name only blocks that its runs simulate as schematics (``make headroom`` with ``--schematic``; ``signoff/teak_bcas.toml``, where the other three blocks are schematics)
    * - R17
      - seeds 1 to 30 gave 1.10 mV, the lowest of ten blocks of 30 (1.10 to 1.60 mV); 600 samples gave 1.46 mV
      - low
      - the datasheet quotes a sigma from at least 300 samples beside the 30-sample row
-     - ``make offset300``: 1.38 mV over 300 samples, extracted stages; CI run: 1.40 mV over 30 (``doc/datasheet.md``)
+     - ``make offset300``: 1.25 mV over 300 samples, all four blocks extracted; CI run: 1.47 mV over 30 (``doc/datasheet.md``)
    * - R18
      - ff, 1.98 V, 125 C, out forced through 100 kOhm: the CS device leaks 0.41 to 0.64 uA into ``out`` in power-down
      - low
      - the datasheet gives the power-down output leakage with out forced to 0.2 and 1.6 V; no row binds it
      - ``make pdleak`` (``benches/pdleak.sp``): 0.32 uA at 0.2 V and 0.23 uA at 1.6 V at ff_hot_hv, under 2.2 nA at tt (``doc/datasheet.md``)
+   * - V1
+     - teak_buffer_trim, tt, 5 us a bit, offset +0.5 mV: the open-loop amplifier used as a comparator stays on the rail of its last decision, so a small residual of the other sign takes about 49 us to cross the inverter's trip; the code ends 0.40 mV off
+     - high
+     - (plan) every bit cycle starts in follower mode, integrates for a fixed time with ``inn`` on ``in``, and a clocked latch compares ``out`` with ``in``; its output is registered before use
+     - none yet: the calibration logic, its logic bench and the trim rows do not exist (``teak_buffer_trim`` in ``signoff/pending``)
+   * - V2
+     - teak_buffer_trim: a trim step copied from ``vbn`` goes as the tail current over gm1, 0.152 to 0.247 mV over the corners, so the range misses +-5.5 mV cold and a part calibrated at -40 C is 1.9 mV off at 125 C
+     - high
+     - (plan) a trim step flat in volts over temperature, range at least +-5.5 mV at every corner, a locked row on the drift
+     - none yet: the trim DAC and the rows trim_offset_corners and trim_drift are not built (``teak_buffer_trim`` in ``signoff/pending``)
+   * - V3
+     - teak_buffer_trim: the logic ignores power-down and resets only on a clock edge; ``cal`` with ``pd`` high ends at code 0 or 63 with ``done`` high, and with no clock after a ramp ``en`` can hold ``out`` at a rail
+     - high
+     - (plan) ``pdb`` into the logic; ``rst_n`` low or ``pd`` high clears ``en`` and ``done`` and sets the mid code without a clock
+     - none yet: the logic and its bench cases for ``pd`` and ``rst_n`` with the clock stopped are not built (``teak_buffer_trim`` in ``signoff/pending``)
+   * - V4
+     - drawing teak_bref renumbers its devices, so the startup and wake benches, which read the start-up device's and xmn1's current by name, lose startup_device_off, wake_device_off and wake_ready, and the start-up faults no longer reach the simulated netlist
+     - high
+     - both currents read as the drop across a kit resistor (res_high_po W=0.35 L=2) at the labelled nets ``su_sense`` and ``ref_sense``, divided by a copy of the resistor in the bench; xr lengthened so that R(xr) - R(xrs) is unchanged; gear integration in both benches; both start-up faults patch ``layout/teak_bref.py`` too, with ``build = "make layout"``
+     - schematic runs at tt before and after (``notes/teak_bref.md``): i_su 2.64e-8 uA from the nets against 2.64e-8 uA from the device probe in the same run; wake t_ready 0.640 us before, 0.664 us after. CI run, teak_bref extracted: startup_device_off and wake_device_off at most 1.6 pA (ss_hot), wake_ready 1.04 us at worst (ss_cold); fault startup_never_off caught by wake_device_off (3.3 to 12.6 uA), startup_never_fires by wake_ready (no figure at any corner)
+   * - V5
+     - teak_buffer_trim, ss_cold, in = 0.9 V: standard-Vt transmission gates on ``inn`` do not conduct (PMOS Vsg 0.9 V against a threshold near 1.3 V); about 20 kOhm against the pair's 0.3 pF spends the loop's margin
+     - high
+     - (plan) lvt gates sized for at most 1 kOhm from 0.9 to 1.1 V at ss_cold; open-gate leakage at ff 125 C at most 30 nA
+     - none yet: the input switches and the trim buffer's loop rows are not built (``teak_buffer_trim`` in ``signoff/pending``)

@@ -33,53 +33,86 @@ that `tools/gmid/` sweeps in ngspice at -40, 27 and 125 C.
 Figures from `make test`, which runs `signoff run signoff/teak_buffer.toml`
 over the corners tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, R and C high),
 ss_cold (1.62 V, -40 C, R and C high) and ff_cold (1.98 V, -40 C, R and C
-low). The two amplifier stages, teak_ota and teak_cs, are drawn, and every
-bench simulates their C-only extraction; the bias blocks, teak_bref and
-teak_bcas, are schematics with junction areas and estimated wire loads. The
-"netlist" column says which. signoff's own table marks every row "met on the
-schematic" and names the netlist "schematic" in `values.csv`, because two of
-the four blocks are schematics; the run folders' `cells.spice` hold the
-extracted stages.
+low). All four blocks are drawn, and every bench simulates the fully
+extracted buffer: the C-only extraction of teak_bref, teak_bcas, teak_ota
+and teak_cs. signoff's own table marks each of these rows "met", and
+`values.csv` names the netlist "configured" (the netlists that the
+configuration lists, here the four extractions); the run folders'
+`cells.spice` hold them.
 
 | row | limit | worst | where | netlist | status |
 |---|---|---|---|---|---|
-| open-loop DC gain | at least 66 dB | 74.4 dB | ss_hot | stages extracted | met |
-| phase margin, follower into 2 pF | at least 55 deg | 64.3 deg | ff_cold | stages extracted | met |
-| unity-gain frequency | at least 8 MHz | 10.48 MHz | ss_hot | stages extracted | met |
-| 0.1% settling, 200 mV step, typical | at most 150 ns | 51.1 ns | tt | stages extracted | met |
-| 0.1% settling, every corner | at most 250 ns | 82.9 ns | ss_hot | stages extracted | met |
-| ready after a 1 us or 100 us supply ramp | at most 10 us | 0.81 us | ss_cold, 1 us ramp | stages extracted | met |
-| start-up device current after start-up | at most 0.5 uA | 1.6 pA | ss_hot | stages extracted | met |
-| ready after power-down is released | at most 10 us | 1.02 us | ss_cold | stages extracted | met |
-| start-up device current after wake | at most 0.5 uA | 1.6 pA | ss_hot | stages extracted | met |
-| input offset sigma, 30 fixed seeds | at most 2.5 mV | 1.40 mV | tt | stages extracted | met |
-| supply current | at most 240 uA | 185 uA | tt | stages extracted | met |
-| power-down supply current (own row) | at most 1 uA | 0.35 nA | tt | stages extracted | met |
-| model settling against transistors | at most 15% | 2.7% | ss_cold | model and stages extracted | met |
-| model phase margin (own row) | at least 55 deg | 64.5 deg | ff_cold | model, stages extracted | met |
-| input noise at 100 kHz (stretch) | at most 30 nV/rtHz | 22.7 nV/rtHz | ss_hot | stages extracted | met |
-| supply rejection at DC (stretch) | at least 60 dB | 84.4 dB | ss_hot | stages extracted | met |
+| open-loop DC gain | at least 66 dB | 74.4 dB | ss_hot | fully extracted | met |
+| phase margin, follower into 2 pF | at least 55 deg | 64.3 deg | ff_cold | fully extracted | met |
+| unity-gain frequency | at least 8 MHz | 10.46 MHz | ss_hot | fully extracted | met |
+| 0.1% settling, 200 mV step, typical | at most 150 ns | 51.1 ns | tt | fully extracted | met |
+| 0.1% settling, every corner | at most 250 ns | 82.9 ns | ss_hot | fully extracted | met |
+| ready after a 1 us or 100 us supply ramp | at most 10 us | 0.83 us | ss_cold, 1 us ramp | fully extracted | met |
+| start-up device current after start-up | at most 0.5 uA | 1.6 pA | ss_hot | fully extracted | met |
+| ready after power-down is released | at most 10 us | 1.04 us | ss_cold | fully extracted | met |
+| start-up device current after wake | at most 0.5 uA | 1.6 pA | ss_hot | fully extracted | met |
+| input offset sigma, 30 fixed seeds | at most 2.5 mV | 1.47 mV | tt | fully extracted | met |
+| supply current | at most 240 uA | 185 uA | tt | fully extracted | met |
+| power-down supply current (own row) | at most 1 uA | 0.36 nA | tt | fully extracted | met |
+| model settling against transistors | at most 15% | 2.7% | ss_cold | model and fully extracted | met |
+| model phase margin (own row) | at least 55 deg | 64.5 deg | ff_cold | model, fully extracted | met |
+| input noise at 100 kHz (stretch) | at most 30 nV/rtHz | 22.7 nV/rtHz | ss_hot | fully extracted | met |
+| supply rejection at DC (stretch) | at least 60 dB | 84.5 dB | ss_hot | fully extracted | met |
 
 The model rows come from the command bench `model` (`model/bench.py`): it
 simulates the four blocks at nets at each corner, fits the model's
 parameters, and compares the model's step with the transistor step that it
 runs itself. The planted faults (`tests/faults/`) were all caught in the same
-run: both start-up faults, and Cc at half its value (model_half_cc, 33.5 deg
-at ff_cold).
+run: both start-up faults, which patch the reference's schematic and its
+layout script and rebuild the layout, and Cc at half its value
+(model_half_cc, 33.5 deg at ff_cold).
 
-The drawn stages have their own configurations, run in the same `make test`.
-Both end `SIGNOFF PASS`: zero DRC errors in KLayout's deck and Magic's full
-rules, an LVS match, C-only extraction, and a bench row each with the other
-blocks as schematics.
+The start-up device's current and the reference current are read at two
+labelled nets of teak_bref, `su_sense` and `ref_sense`, as the drop across a
+small kit resistor in each source (`notes/teak_bref.md`), so the benches
+need no device names inside a drawn block.
 
-| block | area (limit) | gain row | tt | ss_hot | ff_cold |
+Each drawn block has its own configuration, run in the same `make test`.
+Each ends `SIGNOFF PASS`: zero DRC errors in KLayout's deck and Magic's full
+rules, an LVS match, C-only extraction, and a bench row with that block
+extracted and the other blocks as schematics.
+
+| block | area (limit) | row | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
+| teak_bref | 1110 um2 (2500) | ready after a 1 us supply ramp, at most 10 us | 0.51 us | 0.65 us | 0.38 us |
+| teak_bcas | 1502 um2 (3000) | least margin over Vdsat, at least 50 mV | 64.6 mV | 73.9 mV | 57.9 mV |
 | teak_ota | 1819 um2 (4000) | A1 = v(o1) / (v(in) - v(fb)), at least 36 dB | 42.9 dB | 42.5 dB | 43.0 dB |
 | teak_cs | 3078 um2 (6000) | A2 = v(out) / v(o1), at least 30 dB | 35.1 dB | 34.1 dB | 35.0 dB |
 
 Both gains are taken at 10 Hz in the follower with the test signal in series
 with `fb`, so the pair sees no common-mode signal (`benches/gain1.sp`,
 `benches/gain2.sp`). The area is the bounding box.
+
+## The macro
+
+`layout/teak_buffer.py` places the four drawn blocks and joins them with
+straight routes; `signoff/teak_buffer_macro.toml` checks the whole: zero DRC
+errors, LVS of all 93 devices and the six ports against
+`netlist/teak_buffer.spice`, C-only extraction (858 fF of wiring), and the
+LEF against the layout. The step bench on the extracted macro, routes
+included, settles in 50.9 ns at tt, 82.7 ns at ss_hot and 44.1 ns at
+ff_cold (limits 150 and 250 ns). It ends `SIGNOFF PASS`.
+
+| | |
+|---|---|
+| size | 122.12 x 100.70 um, 12297 um2 (limit 16000) |
+| LEF | `build/lef/teak_buffer.lef`, written by `make layout`: CLASS BLOCK, origin at the lower left, the six pins, every layer from li1 to met4 an obstruction over the whole macro |
+| vdd | met3, left edge, y 50.2 to 50.8 |
+| vss | met3, bottom edge, x 92.37 to 92.87 |
+| in | met3, bottom edge, x 99.42 to 99.82 |
+| fb | met3, bottom edge, x 101.42 to 101.82 |
+| out | met3, right edge, y 72.5 to 82.5 |
+| pd | met2, bottom edge, x 2.86 to 3.86 |
+
+`vbn`, `vbpc` and `iref` run apart from `out` and `o1`: `o1` rises straight
+on met4 from teak_ota into teak_cs, where it crosses teak_cs's `vbn` gate
+bar and its `out` drain buses at right angles; `vbn` reaches teak_cs on
+met4 along a channel of its own.
 
 The datasheet, `doc/datasheet.md`, gives every corner.
 
@@ -89,11 +122,13 @@ The project needs `signoff`, the sign-off command installed on the design
 machines (`signoff help`). It judges the benches' figures against the locked
 limits in `signoff/teak_buffer.limits.toml`, plants the faults in
 `tests/faults/` and checks that each is caught. Only a run whose last line is
-`SIGNOFF PASS` is signed off. All three configurations,
-`signoff/teak_buffer.toml`, `signoff/teak_ota.toml` and
-`signoff/teak_cs.toml`, end `SIGNOFF PASS`, and `signoff/pending`, which
-`make test` prints, is empty. The datasheet records the last line of
-`signoff run --release` on each.
+`SIGNOFF PASS` is signed off. All six configurations,
+`signoff/teak_buffer.toml`, `signoff/teak_buffer_macro.toml`,
+`signoff/teak_bref.toml`, `signoff/teak_bcas.toml`, `signoff/teak_ota.toml`
+and `signoff/teak_cs.toml`, end `SIGNOFF PASS`. `signoff/pending`, which
+`make test` prints, lists the two variants, `teak_buffer_x4` and
+`teak_buffer_trim`, as not built yet; their locked limits are in
+`signoff/teak_buffer_x4.limits.toml` and `signoff/teak_buffer_trim.limits.toml`.
 
 ## Getting started
 
@@ -103,7 +138,7 @@ gdstk. On a fresh machine two commands do everything:
 
 | command | what it does |
 |---|---|
-| `make sim` | draws the stages, then the follower step at typical: prints its figures and writes `build/step_tt.png` |
+| `make sim` | draws the blocks and the macro, then the follower step at typical: prints its figures and writes `build/step_tt.png` |
 | `make test` | what CI runs: gm/ID tables, layouts, pytest, `signoff run` on each configuration in `signoff/`, then the pending list |
 
 `.ci/run` installs the tools and Python packages it needs and calls `make
@@ -112,8 +147,8 @@ test`. Other targets:
 | command | what it does |
 |---|---|
 | `make tables` | gm/ID tables into `build/gmid/` |
-| `make layout` | `layout/teak_ota.py` and `layout/teak_cs.py` into `build/gds/` |
-| `make plots` | the PNGs in `doc/`: step at tt and ss_hot with the model's, loop at three corners with the model's, start-up and wake, noise and offset with the model's, both layouts |
+| `make layout` | the four blocks and the macro into `build/gds/`, the macro's LEF into `build/lef/` |
+| `make plots` | the PNGs in `doc/`: step at tt and ss_hot with the model's, loop at three corners with the model's, start-up and wake, noise and offset with the model's, the four blocks' layouts and the macro's |
 | `make records` | the model's records outside CI: settling against step size, noise spectrum and its integral |
 | `make crossings` | every bench of the whole circuit at the crossing corners, outside CI (`notes/crossings.md`) |
 | `make headroom` | the least margin over Vdsat and the device that sets it, at six corners, schematic, outside CI |
@@ -132,10 +167,10 @@ python3 -m tools.gmid.lookup nfet_01v8_lvt --corner tt --temp 27 --l 3 --gmid 12
 |---|---|
 | `netlist/` | hand-written SPICE, one block a file; `teak_buffer.spice` is the top |
 | `benches/` | plain ngspice decks, one a bench |
-| `signoff/` | the sign-off configurations (the whole buffer, and each drawn stage), the locked limits and `pending` |
+| `signoff/` | the sign-off configurations (the whole buffer, the macro, and each drawn block), the locked limits of the buffer and its two variants, and `pending` |
 | `crossings/` | the crossing corners, for `make crossings` |
 | `tools/gmid/` | gm/ID table sweep and lookup |
-| `layout/` | gdstk scripts of the drawn stages and `sky130.py`, their layers and shared shapes |
+| `layout/` | gdstk scripts of the four blocks and the macro (which also writes the LEF), and `sky130.py`, their layers and shared shapes |
 | `model/` | the buffer model: its equations (`buffer.py`), the fits from block runs (`extract.py`), signoff's command bench (`bench.py`), its block decks (`decks/`) and the records (`records.py`) |
 | `tools/plots.py` | the datasheet's plots |
 | `tests/` | pytest: gm/ID tools, the benches' measures on stand-ins (`tests/cases/`), and the model's equations and readers (`tests/model/`) |

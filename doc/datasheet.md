@@ -24,16 +24,19 @@ static power-down pin.
 ## Where the figures come from
 
 Unless a line names another run, every figure is from `signoff run
-signoff/teak_buffer.toml`, the run that `make test` (CI) makes. In it the
-two amplifier stages, teak_ota and teak_cs, are simulated from the C-only
-extraction of their layouts, and the bias blocks, teak_bref and teak_bcas,
-from their schematics (kit devices with junction areas and estimated wire
-loads). signoff marks those rows "met on the schematic" because two blocks
-are schematics. Each figure is marked:
+signoff/teak_buffer.toml`, the run that `make test` (CI) makes. In it all
+four blocks, teak_bref, teak_bcas, teak_ota and teak_cs, are simulated from
+the C-only extraction of their layouts: the fully extracted buffer. signoff
+marks those rows "met", and names their netlist "configured" in its
+`values.csv`. The routes between the blocks are extracted only in the
+macro's run (`signoff run signoff/teak_buffer_macro.toml`, "The macro"
+below). Each figure is marked:
 
-- **extracted**: the whole buffer on transistors, stages extracted;
+- **extracted**: the whole buffer on transistors, all four blocks extracted;
+- **macro**: the assembled macro extracted, routes included;
 - **model**: the Python model of `model/`, whose parameters come from block
-  runs at nets at the same corner, stages extracted (see "The model").
+  runs at nets at the same corner, all four blocks extracted (see "The
+  model").
 
 Corners: tt (tt, 1.8 V, 27 C), ss_hot (ss, 1.62 V, 125 C, R and C high),
 ss_cold (ss, 1.62 V, -40 C, R and C high), ff_cold (ff, 1.98 V, -40 C, R and
@@ -65,37 +68,43 @@ C low). The crossings are in "Crossings" below.
 Loop figures are the worst of in = 0.9, 1.0 and 1.1 V, the loop broken at
 `fb` (voltage and current injection). Settling is the 0.1% (0.2 mV) time of
 a 200 mV step, 0.9 to 1.1 V and back, the worse edge, timed from the edge's
-midpoint. All rows below are extracted.
+midpoint. All rows below are extracted, but for the macro's settling
+(macro, run at tt, ss_hot and ff_cold, the stages' corners).
 
 | parameter | tt | ss_hot | ss_cold | ff_cold | limit | unit |
 |---|---|---|---|---|---|---|
 | open-loop DC gain | 77.6 | 74.4 | 76.4 | 78.0 | at least 66 | dB |
 | unity-gain frequency, 2 pF | 13.7 | 10.5 | 12.2 | 18.3 | at least 8 | MHz |
 | phase margin, 2 pF | 71.3 | 76.9 | 79.8 | 64.3 | at least 55 | deg |
-| 0.1% settling, 200 mV step | 51.1 | 82.9 | 81.4 | 44.2 | 150 (tt), 250 | ns |
-| ready after a 1 us supply ramp | 0.49 | 0.63 | 0.81 | 0.38 | at most 10 | us |
+| 0.1% settling, 200 mV step | 51.1 | 82.9 | 81.4 | 44.0 | 150 (tt), 250 | ns |
+| 0.1% settling, 200 mV step, macro | 50.9 | 82.7 | | 44.1 | 150 (tt), 250 | ns |
+| ready after a 1 us supply ramp | 0.51 | 0.65 | 0.83 | 0.39 | at most 10 | us |
 | ready after a 100 us supply ramp | 0 | 0 | 0 | 0 | at most 10 | us |
 | start-up device current after start-up | 0.03 | 1.6 | 0.00006 | 0.0003 | at most 0.5 uA | pA |
-| ready after power-down release | 0.67 | 0.88 | 1.02 | 0.56 | at most 10 | us |
+| ready after power-down release | 0.70 | 0.91 | 1.04 | 0.56 | at most 10 | us |
 | start-up device current after wake | 0.03 | 1.6 | 0.00006 | 0.0003 | at most 0.5 uA | pA |
 | input noise at 100 kHz | 17.2 | 22.7 | 15.0 | 13.3 | at most 30 (stretch) | nV/rtHz |
-| supply rejection at DC | 88.3 | 84.4 | 93.3 | 89.6 | at least 60 (stretch) | dB |
+| supply rejection at DC | 88.4 | 84.5 | 93.4 | 89.7 | at least 60 (stretch) | dB |
 
 At tt only (extracted):
 
 | parameter | value | limit |
 |---|---|---|
 | supply current, pd low | 185 uA | at most 240 uA |
-| supply current, pd high | 0.35 nA | at most 1 uA (the project's own row) |
-| input offset, sigma of 30 fixed-seed mismatch samples (CI) | 1.40 mV | at most 2.5 mV |
-| input offset, sigma of 300 fixed-seed mismatch samples (`make offset300`) | 1.38 mV | |
+| supply current, pd high | 0.36 nA | at most 1 uA (the project's own row) |
+| input offset, sigma of 30 fixed-seed mismatch samples (CI) | 1.47 mV | at most 2.5 mV |
+| input offset, sigma of 300 fixed-seed mismatch samples (`make offset300`) | 1.25 mV | |
 | input offset, sigma from the kit's mismatch coefficients (model) | 1.44 mV | |
 | systematic offset, out - in at 1.0 V (model's block run) | 0.05 mV | |
 
-A sigma from 30 samples is good to about 13%, so the 300-sample figure is
-the one to design with; the model's figure, from the kit's threshold
-mismatch slopes against the pair's and mirror's gate areas, lies 4% above
-it. The start-up device current is the largest magnitude from 10 us after
+A sigma from 30 samples is good to about 13%, and one from 300 samples to
+about 4%. The model's figure, from the kit's threshold mismatch slopes
+against the pair's and mirror's gate areas, lies 15% above this 300-sample
+figure. Before the bias blocks were drawn, the same command on the
+buffer with its stages extracted gave 1.38 mV; the draws that each seed
+gives follow the netlist's devices, which the extracted bias blocks
+changed. The two sets differ by 10%, more than the spread expected of 300
+samples; the cause is not traced, so design with the model's 1.44 mV. The start-up device current is the largest magnitude from 10 us after
 the ramp or the release to the end of the run, worst of both ramps.
 "Ready" is the time from the end of the ramp, or from the release of pd,
 until `out` stays within 1% of its final value; after a 100 us ramp the
@@ -106,20 +115,21 @@ buffer is ready before the ramp ends, so the figure is 0.
 ![step at ss_hot](step_ss_hot.png)
 
 The follower step at tt and at ss_hot, the slowest corner: transistors
-(extracted stages) with the model's step over them; each edge zoomed onto
+(all four blocks extracted) with the model's step over them; each edge zoomed onto
 its 0.2 mV band (`make plots`, from `signoff sim ... model` at each corner).
 
 ![loop gain at three corners](loop_corners.png)
 
 Loop gain and phase at in = 1.0 V at tt, ss_hot and ff_cold (loop bench,
-extracted), with the model's loop dashed over each. The model's mirror path
+extracted, from `make plots`), with the model's loop dashed over each. The model's mirror path
 is fitted up to 300 MHz; above about 200 MHz, where |T| is under -35 dB, its
 delay term makes it depart from the transistors.
 
 ![start-up](startup_tt.png)
 
 Start-up at tt after 1 us and 100 us supply ramps, and after the release of
-power-down at 20 us (startup and wake benches, extracted). In power-down
+power-down at 20 us (startup and wake benches, extracted, from `make
+plots`). In power-down
 `out` floats on the load.
 
 ## The model
@@ -127,7 +137,7 @@ power-down at 20 us (startup and wake benches, extracted). In power-down
 `model/buffer.py` holds the buffer's equations; `model/extract.py` fits
 their parameters; `model/bench.py` is signoff's command bench `model`. At
 each corner the bench simulates the four blocks through the corner's header
-and the same netlists as every other bench (the stages extracted), and reads
+and the same netlists as every other bench (all four blocks extracted), and reads
 every parameter at nets, never from a device:
 
 - AC admittances of the blocks joined at DC through 1 MH and driven port by
@@ -208,10 +218,10 @@ model bench runs the step bench's own deck for its reference):
 
 | corner | settling, transistors / model (error) | DC gain, dB | UGF, MHz | phase margin, deg | noise at 100 kHz, nV/rtHz |
 |---|---|---|---|---|---|
-| tt | 51.1 / 52.2 ns (2.2%) | 77.58 / 77.58 | 13.71 / 13.71 | 71.3 / 71.4 | 17.25 / 17.25 |
-| ss_hot | 82.9 / 84.7 ns (2.3%) | 74.41 / 74.41 | 10.48 / 10.46 | 76.9 / 77.1 | 22.66 / 22.66 |
-| ss_cold | 81.4 / 83.6 ns (2.7%) | 76.43 / 76.43 | 12.22 / 12.21 | 79.8 / 79.9 | 14.99 / 14.99 |
-| ff_cold | 44.2 / 44.0 ns (0.5%) | 77.96 / 77.96 | 18.34 / 18.39 | 64.3 / 64.5 | 13.33 / 13.33 |
+| tt | 51.1 / 52.2 ns (2.2%) | 77.58 / 77.58 | 13.72 / 13.72 | 71.3 / 71.4 | 17.25 / 17.24 |
+| ss_hot | 82.9 / 84.8 ns (2.3%) | 74.41 / 74.41 | 10.46 / 10.44 | 76.9 / 77.0 | 22.68 / 22.67 |
+| ss_cold | 81.4 / 83.5 ns (2.7%) | 76.44 / 76.44 | 12.23 / 12.21 | 79.8 / 79.9 | 14.99 / 14.99 |
+| ff_cold | 44.0 / 43.8 ns (0.5%) | 77.97 / 77.97 | 18.39 / 18.44 | 64.3 / 64.5 | 13.32 / 13.32 |
 
 The model's static gain error, 1 / (1 + A0), is 132, 190, 151 and 126 ppm
 at tt, ss_hot, ss_cold and ff_cold (`gain_error_ppm` of the model bench):
@@ -225,14 +235,15 @@ model read 33.5 to 53.0 deg over the four corners, and the fault was caught.
 
 ### Records from the model
 
-`make records` (model, tt, from a `signoff sim ... model --corner tt` run),
+`make records` (model, tt, from a `signoff sim ... model --corner tt` run,
+all four blocks extracted),
 0.1% settling against step size about 1.0 V, the band 0.1% of the step
 (the rise at the parameters of 1.1 V, the fall at those of 0.9 V):
 
 | step | 50 mV | 100 mV | 200 mV | 300 mV | 400 mV |
 |---|---|---|---|---|---|
 | rise, ns | 46.8 | 49.0 | 52.2 | 56.9 | 62.8 |
-| fall, ns | 46.9 | 44.0 | 37.0 | 55.9 | 65.3 |
+| fall, ns | 46.9 | 44.0 | 37.0 | 55.7 | 65.1 |
 
 Small steps settle linearly (the loop's own time, about 47 ns); from
 300 mV the first stage slews longer (its tail current into Cc) and the time
@@ -242,14 +253,14 @@ grows. The 200 mV fall is the fastest: its undershoot after the slew, about
 Input-referred noise density (model, tt): 926 nV/rtHz at 10 Hz (flicker),
 65.6 at 1 kHz, 17.2 at 100 kHz, 19.1 at 10 MHz. Integrated from 10 Hz to
 100 MHz: 136 uV rms at `out` (the density times |vo / vin|); referred to
-the input, 819 uV rms, most of it from above the loop's bandwidth, where the
+the input, 818 uV rms, most of it from above the loop's bandwidth, where the
 input-referred density rises (plot below), so the output figure is the one
 to use.
 
 ![noise](noise_tt.png)
 
 Input noise density at tt from `.noise` of the whole follower (noise
-bench, extracted) and the model's; they part only near 100 MHz.
+bench, extracted, from `make plots`) and the model's; they part only near 100 MHz.
 
 ![offset](offset_tt.png)
 
@@ -264,7 +275,8 @@ device is off and `out` is high impedance. Each release restarts the
 reference through its start-up device.
 
 The output is not a perfect open circuit when hot. With `out` forced, the
-current out of the pin in power-down is (`make pdleak`, extracted stages):
+current out of the pin in power-down is (`make pdleak`, all four blocks
+extracted):
 
 | corner | out forced to 0.2 V | out forced to 1.6 V |
 |---|---|---|
@@ -276,49 +288,115 @@ from vdd exceeds the load's to vss. No row binds them.
 
 ## Layout
 
-Each drawn stage has its own configuration, with zero DRC errors in KLayout's
-deck and Magic's full rules and an LVS match. Its gain is measured at 10 Hz
-in the whole buffer as a follower, with the test signal in series with `fb`;
-that stage is extracted and the other blocks are schematics.
+Each drawn block has its own configuration, with zero DRC errors in
+KLayout's deck and Magic's full rules and an LVS match, and one bench row
+run with that block extracted and the other blocks as schematics. All four
+end `SIGNOFF PASS`. The gains are measured at 10 Hz in the whole buffer as a
+follower, with the test signal in series with `fb`.
 
-| stage | area | gain | tt | ss_hot | ff_cold | limit |
+| block | area (limit) | row | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|
-| teak_ota | 1819 um2 | A1 = v(o1) / (v(in) - v(fb)) | 42.9 | 42.5 | 43.0 | at least 36 dB |
-| teak_cs | 3078 um2 | A2 = v(out) / v(o1) | 35.1 | 34.1 | 35.0 | at least 30 dB |
+| teak_bref | 1110 um2 (2500) | ready after a 1 us supply ramp | 0.51 | 0.65 | 0.38 | at most 10 us |
+| teak_bcas | 1502 um2 (3000) | least margin over Vdsat (`benches/headroom.sp`) | 64.6 | 73.9 | 57.9 | at least 50 mV |
+| teak_ota | 1819 um2 (4000) | A1 = v(o1) / (v(in) - v(fb)) | 42.9 | 42.5 | 43.0 | at least 36 dB |
+| teak_cs | 3078 um2 (6000) | A2 = v(out) / v(o1) | 35.1 | 34.1 | 35.0 | at least 30 dB |
 
-Areas are bounding boxes (limits 4000 and 6000 um2). In teak_ota the pair is
-drawn in two rows of common centroid (A B B A over B A A B) with end
-dummies, the mirror interdigitated with end dummies, and the cascodes as two
-mirrored islands with a dummy at each end. In teak_cs the Miller capacitor
-is one `cap_mim_m3_1` of 38 x 38 um.
+Areas are bounding boxes.
+
+- teak_bref (46.6 x 23.8 um): the K = 8 units in one common-centroid row
+  about the diode xmn1, a dummy on each side of it and at each end; the
+  PMOS mirror and output units interdigitated between end dummies; the
+  resistor as one poly strip, with the two sense resistors (`ref_sense`,
+  `su_sense`, both labelled) in line; start-up, pull-up and pd clamps apart
+  from both rows.
+- teak_bcas (32.6 x 46.2 um): the bias diode and the sink as units of the
+  tail's row pattern between two dummies, the `vbn` gate capacitors stacked
+  above that row, the bias resistor in two poly strips beside the n-well;
+  `vbn` and `vbpc` leave on met2 tracks of their own at the right edge.
+- teak_ota: the pair in two rows of common centroid (A B B A over B A A B)
+  with end dummies, the mirror interdigitated with end dummies, and the
+  cascodes as two mirrored islands with a dummy at each end.
+- teak_cs: the Miller capacitor is one `cap_mim_m3_1` of 38 x 38 um.
+
+![teak_bref](layout_teak_bref.png)
+
+![teak_bcas](layout_teak_bcas.png)
 
 ![teak_ota](layout_teak_ota.png)
 
 ![teak_cs](layout_teak_cs.png)
 
+## The macro
+
+`layout/teak_buffer.py` places the four blocks and draws straight routes
+between them: teak_bref turned half round at the lower left, teak_bcas
+beside it, teak_ota to the right, and teak_cs mirrored above teak_ota, its
+Miller capacitor at the top, above teak_bcas. `signoff run
+signoff/teak_buffer_macro.toml` (stages' corners tt, ss_hot, ff_cold) ended
+`SIGNOFF PASS`: zero DRC errors, LVS of 93 devices and 6 ports against
+`netlist/teak_buffer.spice` and its blocks, C-only extraction (858 fF of
+wiring over the whole macro), the LEF checked against the layout (every
+piece of metal under a pin or an obstruction, six pins, the size), and:
+
+| row | tt | ss_hot | ff_cold | limit |
+|---|---|---|---|---|
+| area | 12297 um2 | | | at most 16000 um2 |
+| 0.1% settling, 200 mV step, macro extracted | 50.9 ns | 82.7 ns | 44.1 ns | 150 ns (tt), 250 ns |
+
+Size 122.12 x 100.70 um. The LEF, `build/lef/teak_buffer.lef`, is written
+by the same script (`make layout`): CLASS BLOCK, origin at the lower left,
+every layer from li1 to met4 an obstruction over the whole macro, so a
+router reaches the pins only at the edges and passes over on met5.
+
+| pin | layer | edge | span, um |
+|---|---|---|---|
+| vdd | met3 | left | y 50.2 to 50.8 |
+| vss | met3 | bottom | x 92.37 to 92.87 |
+| in | met3 | bottom | x 99.42 to 99.82 |
+| fb | met3 | bottom | x 101.42 to 101.82 |
+| out | met3 | right | y 72.5 to 82.5 |
+| pd | met2 | bottom | x 2.86 to 3.86 |
+
+Routes: `o1` rises straight on met4 from teak_ota into teak_cs and crosses
+teak_cs's `vbn` gate bar and its `out` drain buses at right angles; `vbn`
+runs on met4 down to the tail's gate bar and up a channel of its own into
+teak_cs; `vbpc` runs on met3 from teak_bcas into teak_ota's cascode gates,
+and `iref` on met2 from teak_bref to teak_bcas, both away from `out` and
+`o1`. `in` and `fb` are the pair's met3 trunks
+carried on to the bottom edge. vss joins the p-rings in met1 across the
+gaps and teak_cs's on met4; vdd joins the n-rings on met3.
+
+![macro](layout_teak_buffer.png)
+
 ## Crossings
 
 The crossings of the ranges (fast and hot at both supplies, sf hot, sf and fs,
 slow MOS with low R and C, fast MOS with high R and C) were run outside CI
-with `make crossings`, on the same netlists. Every row held. The lowest gain
-was 70.98 dB (ff, 1.62 V, 125 C, in = 1.1 V) and the slowest settling 74.2 ns
+with `make crossings`, on the same netlists, all four blocks extracted.
+Every row held. The lowest gain
+was 70.99 dB (ff, 1.62 V, 125 C, in = 1.1 V) and the slowest settling 74.1 ns
 (ff, 1.98 V, -40 C, R and C high). See `notes/crossings.md`.
 
 ## Sign-off
 
-`signoff run --release` was run once on each configuration, with the
-sources of this datasheet (signoff 1.6c). Its last lines:
+`signoff run` was run on each configuration with the sources of this
+datasheet (signoff 1.6c), as `make test` runs it. Its last lines:
 
 ```
 SIGNOFF PASS teak_buffer: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+SIGNOFF PASS teak_buffer_macro: 6 passed; not applicable: rebuilt, goals, faults
+SIGNOFF PASS teak_bref: 5 passed; not applicable: lef, rebuilt, goals, faults
+SIGNOFF PASS teak_bcas: 5 passed; not applicable: lef, rebuilt, goals, faults
 SIGNOFF PASS teak_ota: 6 passed; not applicable: lef, rebuilt, goals
 SIGNOFF PASS teak_cs: 5 passed; not applicable: lef, rebuilt, goals, faults
 ```
 
-In the release run of `signoff/teak_buffer.toml`, 14 of 14 rows were met
-(the two stretch rows among them) and the three planted faults were caught;
-`signoff/pending` is empty. teak_ota's configuration also catches its own
-planted layout fault, pair_drains_swapped, by LVS.
+In the run of `signoff/teak_buffer.toml`, 14 of 14 rows were met (the two
+stretch rows among them) and the three planted faults were caught.
+teak_ota's configuration also catches its own planted layout fault,
+pair_drains_swapped, by LVS. `signoff run --release`, which allows nothing
+open, was not run on this revision: `signoff/pending` lists the two
+variants, which are not built yet.
 
 ## Not covered
 
@@ -331,7 +409,11 @@ planted layout fault, pair_drains_swapped, by LVS.
   figures are the stationary `.noise` of the follower.
 - The buffer has no logic, so there is no logic bench, no digital flow and
   no logic fault.
-- The bias blocks teak_bref and teak_bcas are not drawn: their figures carry
-  estimated wire loads.
+- The routes between the blocks are extracted only in the macro's run,
+  which runs the step bench at the stages' three corners; every other
+  figure is from the four blocks extracted without the routes between
+  them.
+- The variants `teak_buffer_x4` and `teak_buffer_trim` are not built yet
+  (`signoff/pending`).
 - The model's settling records use the parameters of the nearest measured
   level (0.9 or 1.1 V) for steps that end beyond it.

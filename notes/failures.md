@@ -197,3 +197,45 @@ rang on it at +-2.35 mV, alternating from one time step to the next.
 Fix: the startup and wake benches integrate with gear. The net reading then
 equalled the device probe to five digits at the four CI corners
 (`notes/teak_bref.md`).
+
+## teak_bref layout: implant spacing and via enclosure
+
+The first draws of `layout/teak_bref.py` failed DRC (KLayout's deck and
+Magic's rules, in `signoff run signoff/teak_bref.toml`).
+
+- psdm.1: the resistor's psdm was drawn taller than its poly, and the psdm
+  of xmcp and xmip lay 0.32 um apart, under the 0.38 um spacing. Fix: the
+  resistor's psdm is its poly grown by 0.2 um, and the two PMOS implants
+  are bridged into one.
+- via.4a / via.5a: met2 routes ended flush with the last via1. Fix: each
+  met2 end reaches 0.165 um past its via.
+
+Then zero errors in both decks and an LVS match.
+
+## teak_bcas layout: resistor length, via enclosure, latch-up taps
+
+The first draws of `layout/teak_bcas.py` failed DRC or drifted from the
+schematic's resistance.
+
+- The bias resistor, split into two strips of l = 21 um so that it folds
+  beside the devices, came out 2.3% above the single strip's value, as each
+  strip has its own end resistance, and the resistor sets the mirror's
+  Vsd. Fix: each strip l = 20.5 um (`netlist/teak_bcas.spice`, xrba and
+  xrbb).
+- via.4a / via.5a: met2 pads with too little enclosure of via1. Fix: pads of
+  1.2 um at every port.
+- Magic's LU.2: n-diffusion of the `vbn` capacitors more than 15 um from
+  a p-tap. Fix: a p-tap strip from the p-ring's top side down to the n-well
+  (`SUBSTRATE_TIE`).
+
+Then `signoff run signoff/teak_bcas.toml` ended SIGNOFF PASS (headroom
+64.6 mV at tt, 73.9 at ss_hot, 57.9 at ff_cold).
+
+## Macro: pdb landing on the pull-up's gate head
+
+The first `signoff run signoff/teak_buffer_macro.toml --only drc,lvs` gave
+an LVS match and two DRC errors, via.4a and via.5a, where `pdb` drops from
+met4 onto teak_cs's pull-up gate head: that met1 head is 0.23 um tall, less
+than a via1 (0.15 um) and its enclosure (0.055 um a side) need. Fix: a met1
+pad of 0.32 x 0.26 um over the head in `layout/teak_buffer.py`. Then zero
+errors and SIGNOFF PASS.

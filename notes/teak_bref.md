@@ -11,14 +11,15 @@ Beta-multiplier (constant-gm) reference, 4 uA in each core branch, with a
 | --- | --- | --- | --- |
 | PMOS mirror | xmp2a-b (diode, node `mirror`), xmp1a-b | pfet_01v8_lvt W=8 L=4 | 2 uA a unit, Vsg 0.67 V at tt |
 | NMOS pair | xmn1 (diode, node `bias`), xmn2a-h | nfet_01v8_lvt W=4 L=2 | K = 8 by eight repeated units; xmn1 gm/ID 13.7 |
-| resistor | xr | res_high_po W=0.35 L=24.6 | 25.4 kOhm (head included) |
+| resistor | xr | res_high_po W=0.35 L=27.57 | 25.4 kOhm above xrs (heads included); L=24.6 before the sense resistor |
+| sense resistors | xrs (under xmn1, `ref_sense`), xrsu (under xmsu, `su_sense`) | res_high_po W=0.35 L=2 | 2.95 kOhm each; see "Currents read at nets" |
 | output | xmp3a-c | pfet_01v8_lvt W=8 L=4 | three units against two: 6 uA |
 | sense pull-up | xmpu, gate on pd | pfet_01v8 W=0.42 L=16 | 0.38 to 1.2 uA over the corners, off in pd |
 | sense | xmsn, gate on `bias` | nfet_01v8_lvt W=4 L=2 | copy of xmn1, 3.5x the strongest pull-up |
 | start-up | xmsu, `mirror` to vss, gate on node `startup` | nfet_01v8 W=0.42 L=8 | kick of 3 to 13 uA; L=8 keeps the wake overshoot down |
 | pd clamps | xmcp (`mirror` to vdd), xmcn (`bias` to vss), xmcs (`startup` to vss) | W=0.42 L=1, standard Vt | |
 | pdb inverter | xmip, xmin | W=0.84 / 0.42, L=1, standard Vt | |
-| wire loads | cw1-cw4 | 4, 4, 2, 2 fF | estimates; no layout yet |
+| dummies | xmdn1a-b, xmdn2a-b (core row), xmdp1a-b, xmdp2 (mirror row) | as their rows' units | drawn ends and gaps of the rows; they carry no current |
 
 Start-up works like this: at zero current `bias` is low, so xmsn is off and
 xmpu pulls `startup` high. xmsu then pulls `mirror` down, and current flows
@@ -180,7 +181,6 @@ The same fault copies were run in the whole-buffer wake bench:
 - pd pulses shorter than 10 us.
 - An AC check of the reference loop (only transients were run).
 - Noise.
-- Layout and extraction (the wire loads are estimates).
 - Loads on iref other than the W=4 L=2 diode, the teak_bcas diode (whole
   buffer) and the forced-voltage sweep.
 
@@ -202,6 +202,23 @@ The same fault copies were run in the whole-buffer wake bench:
 - The core plus sense path draws 8.6 uA at tt, below the 12 uA allowed. The
   4 uA branches were chosen so that the output is a 3:2 ratio of unit
   devices.
+
+## Layout
+
+`layout/teak_bref.py` draws the block in 46.63 x 23.80 um (1110 um2). The
+core row is common-centroid about the diode xmn1: four K units on each
+side, a dummy on each side of xmn1 (xmdn2a-b) and at each end (xmdn1a-b),
+the sense device xmsn beyond the right end. The mirror row interdigitates
+the units, P2 P3 P3 P1 P1 P3 D P2, between end dummies. xr is one poly
+strip, with xrs in line with it and xrsu above; the start-up device, the
+pull-up and the pd clamps sit apart from both rows. A p-tap ring holds the NMOS and resistors, an n-tap
+ring the PMOS. The sense nets `ref_sense` and `su_sense` are labelled.
+
+`signoff run signoff/teak_bref.toml` (teak_bref extracted, the other blocks
+schematics) ended SIGNOFF PASS: ready 0.508 us at tt, 0.650 us at ss_hot
+and 0.385 us at ff_cold after a 1 us supply ramp (limit 10 us). The cw1-cw4
+wire-load estimates left the schematic with it; the block runs above were
+made before, on the schematic with those estimates.
 
 ## Currents read at nets
 
