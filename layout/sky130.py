@@ -1,6 +1,7 @@
 # SKY130 layers and shared shapes
 
 import math
+import os
 
 import gdstk
 
@@ -220,3 +221,19 @@ def tap_ring(cell, x0, y0, x1, y1, kind, width=0.34):
         cuts(cell, "licon", x - 0.085, y0 + width + 0.17, x + 0.085, y1 - width - 0.17)
         cuts(cell, "mcon", x - 0.085, y0 + width + 0.19, x + 0.085, y1 - width - 0.19)
     return left, bottom, right, top
+
+
+def rings(cell, p_ring, n_ring, well=0.18):
+    """Draw a p-tap ring, an n-tap ring and the n-well under it; return both rings' centre lines."""
+    p_lines = tap_ring(cell, *p_ring, "p")
+    n_lines = tap_ring(cell, *n_ring, "n")
+    box(cell, "nwell", n_ring[0] - well, n_ring[1] - well, n_ring[2] + well, n_ring[3] + well)
+    return p_lines, n_lines
+
+
+def write(library, cell, path):
+    """Write the library to path and print the cell's size."""
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    library.write_gds(path)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"{cell.name}: wrote {path}, {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")

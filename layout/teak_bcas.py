@@ -1,12 +1,11 @@
 # teak_bcas layout
 
 import math
-import os
 import sys
 
 import gdstk
 
-from sky130 import box, column, cuts, finger_row, label, snap, stack, tap_ring
+from sky130 import box, column, cuts, finger_row, label, rings, snap, stack, write
 
 BUS = 0.3
 WELL = 0.18
@@ -90,9 +89,7 @@ def main(path):
 
     # draw the rings; the n-well holds both PMOS
     print("teak_bcas: p-tap ring round the block, n-tap ring and n-well round the PMOS")
-    p_left, p_bottom, p_right, p_top = tap_ring(cell, *P_RING, "p")
-    n_left, n_bottom, n_right, n_top = tap_ring(cell, *N_RING, "n")
-    box(cell, "nwell", N_RING[0] - WELL, N_RING[1] - WELL, N_RING[2] + WELL, N_RING[3] + WELL)
+    (p_left, p_bottom, p_right, p_top), (n_left, n_bottom, n_right, n_top) = rings(cell, P_RING, N_RING, WELL)
     ports["vss"] = ("met1", p_left, 30.0)
     ports["vdd"] = ("met1", (n_left + n_right) / 2, n_top)
 
@@ -206,10 +203,7 @@ def main(path):
     label(cell, "met2", "rb", 6.0, TRACKS["rb"])
 
     # write the library
-    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    library.write_gds(path)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"teak_bcas: wrote {path}, {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+    write(library, cell, path)
 
 
 if __name__ == "__main__":

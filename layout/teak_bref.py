@@ -1,12 +1,11 @@
 # teak_bref layout
 
-import os
 import sys
 
 import gdstk
 
-from sky130 import (BAR_CUT, BAR_METAL, BAR_NPC, BAR_POLY, IMPLANT, STRIP, box, cuts, finger_row, label, snap, stack,
-                    tap_ring)
+from sky130 import (BAR_CUT, BAR_METAL, BAR_NPC, BAR_POLY, IMPLANT, STRIP, box, cuts, finger_row, label, rings, snap,
+                    stack, write)
 
 WIRE = 0.3
 WELL = 0.18
@@ -165,9 +164,7 @@ def main(path):
 
     # draw the rings; the n-well holds every PMOS
     print("teak_bref: p-tap ring round the NMOS and resistors, n-tap ring and n-well round the PMOS")
-    p_left, p_bottom, p_right, p_top = tap_ring(cell, *P_RING, "p")
-    n_left, n_bottom, n_right, n_top = tap_ring(cell, *N_RING, "n")
-    box(cell, "nwell", N_RING[0] - WELL, N_RING[1] - WELL, N_RING[2] + WELL, N_RING[3] + WELL)
+    (p_left, p_bottom, p_right, p_top), (n_left, n_bottom, n_right, n_top) = rings(cell, P_RING, N_RING, WELL)
     ports["vss"] = ("met1", p_left, (p_bottom + p_top) / 2)
     ports["vdd"] = ("met1", n_left, (n_bottom + n_top) / 2)
 
@@ -299,10 +296,7 @@ def main(path):
         label(cell, ports[net][0], net, *ports[net][1:])
 
     # write the library
-    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    library.write_gds(path)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"teak_bref: wrote {path}, {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+    write(library, cell, path)
 
 
 if __name__ == "__main__":

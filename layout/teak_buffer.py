@@ -6,7 +6,7 @@ import sys
 
 import gdstk
 
-from sky130 import LAYER, box, label, snap, stack
+from sky130 import box, label, snap, stack, write
 
 WIDE = 0.4
 PORTS = ("vdd", "vss", "in", "fb", "out", "pd")
@@ -156,9 +156,8 @@ def main(path):
     pin("vdd", "met3", 0, near[1] - 0.3, 2.0, near[1] + 0.3)
 
     # write the GDS
-    library.write_gds(path)
+    write(library, top, path)
     (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"teak_buffer: wrote {path}, {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
     write_lef(os.path.join(os.path.dirname(folder), "lef", "teak_buffer.lef"), (x0, y0, x1, y1), pins)
 
 
