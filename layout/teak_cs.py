@@ -4,7 +4,7 @@ import sys
 
 import gdstk
 
-from sky130 import END_CAP, IMPLANT, LVT, STRIP, box, column, cuts, label
+from sky130 import END_CAP, IMPLANT, LVT, STRIP, box, column, cuts, label, write
 
 # sizes from netlist/teak_cs.spice
 CS_WIDTH, CS_LENGTH, CS_FINGERS = 14.5, 1.5, 8
@@ -221,9 +221,7 @@ def main(path):
                               ("o1", o1, "met1"), ("out", out, "met2"), ("vbn", vbn, "met1")):
         label(cell, layer, text, (rect[0] + rect[2]) / 2, (rect[1] + rect[3]) / 2)
 
-    library.write_gds(path)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"teak_cs: wrote {path}, {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+    write(library, cell, path)
 
 
 if __name__ == "__main__":
