@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim plots tables layout pytest signoff test crossings headroom pdleak offset300 records clean
+.PHONY: sim plots tables layout pytest signoff test crossings pmload headroom pdleak offset300 records clean
 
 # follower step at typical, with its plot
 sim: layout
@@ -65,7 +65,8 @@ signoff:
 
 test: tables layout pytest signoff
 
-# crossings outside CI; results go into notes/crossings.md by hand
+# crossings outside CI, the base's benches and the x4 variant's loop and step at 2
+# and 8 pF; results go into notes/crossings.md by hand
 CROSSINGS := ss_rclow_hot ff_rchigh_cold ff_hot_lv ff_hot_hv sf_hot_hv sf_tt fs_tt
 crossings:
 	@mkdir -p build
@@ -73,7 +74,19 @@ crossings:
 		for bench in loop step startup wake pd; do \
 			signoff sim crossings/teak_buffer.toml $$bench --corner $$corner || status=1; \
 		done; \
+		for bench in loop step; do \
+			signoff sim crossings/teak_buffer_x4.toml $$bench --corner $$corner --at cload=2p,8p || status=1; \
+		done; \
 	done > build/crossings.log 2>&1; cat build/crossings.log; exit $$status
+
+# phase margin against load, both variants at ff_cold, 2 to 10 pF, outside CI;
+# results go into notes/load_range.md and the datasheet by hand
+LOADS := 2p,3p,4p,5p,6p,7p,8p,9p,10p
+pmload:
+	@mkdir -p build
+	@status=0; for config in signoff/teak_buffer.toml signoff/teak_buffer_x4.toml; do \
+		signoff sim $$config loop --corner ff_cold --at cload=$(LOADS) || status=1; \
+	done > build/pmload.log 2>&1; grep -h "^loop" build/pmload.log; exit $$status
 
 # least margin over Vdsat, schematic, outside CI; results go into notes/crossings.md by hand
 HEADROOM := tt ss_hot ss_cold ff_cold ss_rclow_hot ff_hot_lv

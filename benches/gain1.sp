@@ -1,20 +1,30 @@
 * gain1 bench: first-stage gain A1 in the follower at in = 1.0 V
-.include ../netlist/teak_buffer.spice
 
-* blocks simulated from their schematics; teak_ota comes from the configuration
+* the device under test, dut: teak_buffer, or the top that the configuration
+* includes ahead of the deck; both tops and the leaf blocks, of which the
+* configuration replaces those it lists
+.include top/teak_buffer.spice
+.include top/teak_buffer_x4.spice
+.include ../netlist/teak_buffer.spice
+.include ../netlist/teak_buffer_x4.spice
 .include ../netlist/teak_bref.spice
 .include ../netlist/teak_bcas.spice
+.include ../netlist/teak_ota.spice
 .include ../netlist/teak_cs.spice
+.include ../netlist/teak_cs_x4.spice
+
+* column load, 2 pF unless a row sets it
+.param cload=2p
 
 * supplies
 vdd vdd 0 {vdd}
 vpd pd 0 0
 
-* follower through 1 kOhm into 2 pF, fb wired to out
+* follower through 1 kOhm into the column load, fb wired to out
 vsrc src 0 dc 1.0
 rsrc src in 1k
-xdut vdd 0 in fb out pd teak_buffer
-cload out 0 2p
+xdut vdd 0 in fb out pd dut
+cload out 0 {cload}
 
 * AC in series with fb, so the pair sees a differential signal and no common mode
 vfb fb out dc 0 ac 1
@@ -27,7 +37,7 @@ let dc_ok = abs(dc_mv) lt 10
 
 * A1 = v(o1) / (v(in) - v(fb)) at 10 Hz
 ac lin 1 10 10
-let a1 = abs(v(xdut.o1)/(v(in) - v(fb)))
+let a1 = abs(v(xdut.xtop.o1)/(v(in) - v(fb)))
 if op1.dc_ok
   let a1_db = db(a1)
   print a1_db

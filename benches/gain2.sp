@@ -1,20 +1,30 @@
 * gain2 bench: second-stage gain in the follower at in = 1.0 V
-.include ../netlist/teak_buffer.spice
 
-* the other blocks as schematics; teak_cs comes from the configuration, extracted
+* the device under test, dut: teak_buffer, or the top that the configuration
+* includes ahead of the deck; both tops and the leaf blocks, of which the
+* configuration replaces those it lists
+.include top/teak_buffer.spice
+.include top/teak_buffer_x4.spice
+.include ../netlist/teak_buffer.spice
+.include ../netlist/teak_buffer_x4.spice
 .include ../netlist/teak_bref.spice
 .include ../netlist/teak_bcas.spice
 .include ../netlist/teak_ota.spice
+.include ../netlist/teak_cs.spice
+.include ../netlist/teak_cs_x4.spice
+
+* column load, 2 pF unless a row sets it
+.param cload=2p
 
 * supplies
 vdd vdd 0 {vdd}
 vpd pd 0 0
 
-* follower through 1 kOhm into 2 pF, fb wired to out
+* follower through 1 kOhm into the column load, fb wired to out
 vsrc src 0 dc 1.0
 rsrc src in 1k
-xdut vdd 0 in fb out pd teak_buffer
-cload out 0 2p
+xdut vdd 0 in fb out pd dut
+cload out 0 {cload}
 
 * AC in series with fb, as in the first-stage gain bench
 vfb fb out dc 0 ac 1
@@ -26,7 +36,7 @@ print dc_mv
 
 * A2 = |v(out) / v(o1)| at 10 Hz, nets only (the drawn stage is flat)
 ac lin 1 10 10
-let a2 = abs(v(out)/v(xdut.o1))
+let a2 = abs(v(out)/v(xdut.xtop.o1))
 
 * report only while out holds within 10 mV of in
 if abs(op1.dc_mv) lt 10

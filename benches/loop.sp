@@ -1,25 +1,40 @@
 * loop bench: follower loop gain at in = 0.9, 1.0 and 1.1 V
+
+* the device under test, dut: teak_buffer, or the top that the configuration
+* includes ahead of the deck; both tops and the leaf blocks, of which the
+* configuration replaces those it lists
+.include top/teak_buffer.spice
+.include top/teak_buffer_x4.spice
 .include ../netlist/teak_buffer.spice
+.include ../netlist/teak_buffer_x4.spice
+.include ../netlist/teak_bref.spice
+.include ../netlist/teak_bcas.spice
+.include ../netlist/teak_ota.spice
+.include ../netlist/teak_cs.spice
+.include ../netlist/teak_cs_x4.spice
+
+* column load, 2 pF unless a row sets it
+.param cload=2p
 
 * supplies
 vdd vdd 0 {vdd}
 vpd pd 0 0
 
-* three followers, one per input level, each through 1 kOhm into 2 pF
+* three followers, one per input level, each through 1 kOhm into the column load
 vsrc_lo src_lo 0 0.9
 rsrc_lo src_lo in_lo 1k
-xdut_lo vdd 0 in_lo fb_lo out_lo pd teak_buffer
-cload_lo out_lo 0 2p
+xdut_lo vdd 0 in_lo fb_lo out_lo pd dut
+cload_lo out_lo 0 {cload}
 
 vsrc_mid src_mid 0 1.0
 rsrc_mid src_mid in_mid 1k
-xdut_mid vdd 0 in_mid fb_mid out_mid pd teak_buffer
-cload_mid out_mid 0 2p
+xdut_mid vdd 0 in_mid fb_mid out_mid pd dut
+cload_mid out_mid 0 {cload}
 
 vsrc_hi src_hi 0 1.1
 rsrc_hi src_hi in_hi 1k
-xdut_hi vdd 0 in_hi fb_hi out_hi pd teak_buffer
-cload_hi out_hi 0 2p
+xdut_hi vdd 0 in_hi fb_hi out_hi pd dut
+cload_hi out_hi 0 {cload}
 
 * loop broken at fb: series voltage and shunt current injection
 * (Middlebrook), fb's own gate load stays on out at DC and in AC

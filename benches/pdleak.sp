@@ -1,5 +1,17 @@
 * pdleak bench: output leakage in power-down, out forced
+
+* the device under test, dut: teak_buffer, or the top that the configuration
+* includes ahead of the deck; both tops and the leaf blocks, of which the
+* configuration replaces those it lists
+.include top/teak_buffer.spice
+.include top/teak_buffer_x4.spice
 .include ../netlist/teak_buffer.spice
+.include ../netlist/teak_buffer_x4.spice
+.include ../netlist/teak_bref.spice
+.include ../netlist/teak_bcas.spice
+.include ../netlist/teak_ota.spice
+.include ../netlist/teak_cs.spice
+.include ../netlist/teak_cs_x4.spice
 
 * supply ramps from zero with pd held high
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -8,11 +20,11 @@ vpd pd 0 pwl(0 0 1u {vdd})
 * input held at 1.0 V; two copies with out forced low and high
 vsrc src 0 1.0
 rsrc_lo src in_lo 1k
-xdut_lo vdd 0 in_lo out_lo out_lo pd teak_buffer
+xdut_lo vdd 0 in_lo out_lo out_lo pd dut
 vout_lo out_lo 0 0.2
 
 rsrc_hi src in_hi 1k
-xdut_hi vdd 0 in_hi out_hi out_hi pd teak_buffer
+xdut_hi vdd 0 in_hi out_hi out_hi pd dut
 vout_hi out_hi 0 1.6
 
 .control

@@ -1,11 +1,20 @@
 * startup bench: follower from zero charge after a supply ramp
-.include ../netlist/teak_buffer.spice
 
-* leaf blocks; the configuration replaces those it lists
+* the device under test, dut: teak_buffer, or the top that the configuration
+* includes ahead of the deck; both tops and the leaf blocks, of which the
+* configuration replaces those it lists
+.include top/teak_buffer.spice
+.include top/teak_buffer_x4.spice
+.include ../netlist/teak_buffer.spice
+.include ../netlist/teak_buffer_x4.spice
 .include ../netlist/teak_bref.spice
 .include ../netlist/teak_bcas.spice
 .include ../netlist/teak_ota.spice
 .include ../netlist/teak_cs.spice
+.include ../netlist/teak_cs_x4.spice
+
+* column load, 2 pF unless a row sets it
+.param cload=2p
 
 * supply ramps from zero in tramp; tref carries tramp to the measures
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
@@ -15,8 +24,8 @@ vpd pd 0 0
 * follower held at 1.0 V
 vsrc src 0 1.0
 rsrc src in 1k
-xdut vdd 0 in out out pd teak_buffer
-cload out 0 2p
+xdut vdd 0 in out out pd dut
+cload out 0 {cload}
 
 * a copy of the start-up sense resistor under 1 uA gives its value at this corner
 icsense 0 csense 1u
@@ -28,7 +37,7 @@ xrcsense csense 0 0 sky130_fd_pr__res_high_po w=0.35 l=2
 .tran 10n {tramp+50u} 0 20n uic
 
 .control
-save v(out) v(tref) v(csense) v(xdut.xref.su_sense)
+save v(out) v(tref) v(csense) v(xdut.xtop.xref.su_sense)
 * the supply too, for the datasheet's start-up plot
 save v(vdd)
 run
@@ -53,7 +62,7 @@ end
 * largest start-up device current from 10 us after the ramp, as the drop across its sense resistor
 let r_sense = v(csense)[length(time)-1]/1u
 let late = time ge t_ramp + 10u
-let i_su_ua = 1e6*vecmax(abs(v(xdut.xref.su_sense))*late)/r_sense
+let i_su_ua = 1e6*vecmax(abs(v(xdut.xtop.xref.su_sense))*late)/r_sense
 
 * report only when out ends within 10 mV of in
 if abs(off_mv) lt 10

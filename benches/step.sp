@@ -1,5 +1,20 @@
 * step bench: follower settling of a 200 mV step
+
+* the device under test, dut: teak_buffer, or the top that the configuration
+* includes ahead of the deck; both tops and the leaf blocks, of which the
+* configuration replaces those it lists
+.include top/teak_buffer.spice
+.include top/teak_buffer_x4.spice
 .include ../netlist/teak_buffer.spice
+.include ../netlist/teak_buffer_x4.spice
+.include ../netlist/teak_bref.spice
+.include ../netlist/teak_bcas.spice
+.include ../netlist/teak_ota.spice
+.include ../netlist/teak_cs.spice
+.include ../netlist/teak_cs_x4.spice
+
+* column load, 2 pF unless a row sets it
+.param cload=2p
 
 * supplies
 vdd vdd 0 {vdd}
@@ -10,8 +25,8 @@ vsrc src 0 pwl(0 0.9 1u 0.9 1.001u 1.1 2u 1.1 2.001u 0.9 3u 0.9)
 rsrc src in 1k
 
 * follower, fb sensed at the column load
-xdut vdd 0 in out out pd teak_buffer
-cload out 0 2p
+xdut vdd 0 in out out pd dut
+cload out 0 {cload}
 
 * tight tolerances: the band is 0.2 mV on a 1.1 V output
 .option reltol=1e-5 method=gear

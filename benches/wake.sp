@@ -1,5 +1,20 @@
 * wake bench: follower after the release of power-down
+
+* the device under test, dut: teak_buffer, or the top that the configuration
+* includes ahead of the deck; both tops and the leaf blocks, of which the
+* configuration replaces those it lists
+.include top/teak_buffer.spice
+.include top/teak_buffer_x4.spice
 .include ../netlist/teak_buffer.spice
+.include ../netlist/teak_buffer_x4.spice
+.include ../netlist/teak_bref.spice
+.include ../netlist/teak_bcas.spice
+.include ../netlist/teak_ota.spice
+.include ../netlist/teak_cs.spice
+.include ../netlist/teak_cs_x4.spice
+
+* column load, 2 pF unless a row sets it
+.param cload=2p
 
 * supply ramps from zero with pd high; pd falls at 20 us with a 1 ns edge
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -8,8 +23,8 @@ vpd pd 0 pwl(0 0 1u {vdd} 20u {vdd} 20.001u 0)
 * follower held at 1.0 V
 vsrc src 0 1.0
 rsrc src in 1k
-xdut vdd 0 in out out pd teak_buffer
-cload out 0 2p
+xdut vdd 0 in out out pd dut
+cload out 0 {cload}
 
 * a copy of the two sense resistors under 1 uA gives their value at this corner
 icsense 0 csense 1u
@@ -19,7 +34,7 @@ xrcsense csense 0 0 sky130_fd_pr__res_high_po w=0.35 l=2
 .option method=gear
 
 .control
-save v(out) v(csense) v(xdut.xref.su_sense) v(xdut.xref.ref_sense)
+save v(out) v(csense) v(xdut.xtop.xref.su_sense) v(xdut.xtop.xref.ref_sense)
 * the supply and pd too, for the datasheet's start-up plot
 save v(vdd) v(pd)
 tran 10n 60u 0 20n uic
@@ -28,7 +43,7 @@ let t_release = 20.0005u
 
 * reference current just before release, as the drop across xmn1's sense resistor
 let r_sense = v(csense)[length(time)-1]/1u
-meas tran v_ref avg v(xdut.xref.ref_sense) from=19u to=20u
+meas tran v_ref avg v(xdut.xtop.xref.ref_sense) from=19u to=20u
 let i_ref_off_na = 1e9*abs(v_ref)/r_sense
 print i_ref_off_na
 
@@ -47,7 +62,7 @@ end
 
 * largest start-up device current from 10 us after release
 let late = time ge t_release + 10u
-let i_su_ua = 1e6*vecmax(abs(v(xdut.xref.su_sense))*late)/r_sense
+let i_su_ua = 1e6*vecmax(abs(v(xdut.xtop.xref.su_sense))*late)/r_sense
 
 * report only a true restart from the zero-current state that ends within 10 mV of in
 if abs(off_mv) lt 10 and i_ref_off_na lt 10

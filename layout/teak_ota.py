@@ -9,7 +9,7 @@ from sky130 import STRIP, box, finger_row, label, rings, snap, stack, write
 BUS = 0.3
 TRUNK = 0.4
 WELL = 0.18
-PORTS = ("vdd", "vss", "inp", "inn", "o1", "vbn", "vbpc")
+PORTS = ("vdd", "vss", "inp", "inn", "o1", "s3", "s4", "vbn", "vbpc")
 
 # met3 trunks, x; o1 and nd mirror each other about x = 0
 TRUNKS = {"tail": 0.0, "inp": -1.0, "inn": 1.0, "nd": -2.5, "o1": 2.5, "s3": -5.0, "s4": 5.0}
@@ -151,6 +151,8 @@ def main(path):
     for net, x in TRUNKS.items():
         trunk(cell, x, taps[net], span if net in ("o1", "nd") else ())
     ports["o1"] = ("met2", TRUNKS["o1"], taps["o1"][0][0])
+    for net in ("s3", "s4"):
+        ports[net] = ("met3", TRUNKS[net], taps[net][0][0])
 
     # label the ports in the schematic's order
     for net in PORTS:

@@ -1,5 +1,11 @@
-"""Model command bench."""
+"""Model command bench: python3 -m model.bench [--top teak_buffer_x4]
 
+The top names the variant: its second stage is the block that the block decks
+instantiate, and the step bench runs its dut. The load is the row's cload
+(SIGNOFF_CLOAD), else the decks' default of 2 pF.
+"""
+
+import argparse
 import json
 import os
 import re
@@ -21,6 +27,11 @@ MC_SLOPE = {  # kit's threshold mismatch slopes, V um, read from models_global.s
     "pfet_01v8_lvt": "sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt",
 }
 STEP_FIGURES = ["settle_ns"]
+# each top and its second stage; the bias blocks and the first stage are shared
+TOPS = {"teak_buffer": "teak_cs", "teak_buffer_x4": "teak_cs_x4"}
+DEFAULT_LOAD = "2p"   # the benches' .param cload
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+STEP_LOAD = ".param cload=2p"
 
 
 class BenchError(RuntimeError):
@@ -38,6 +49,22 @@ def environment() -> tuple[Path, Path, Path]:
             raise BenchError(f"missing {path}")
     folder.mkdir(parents=True, exist_ok=True)
     return header, netlist, folder
+
+
+def spice_value(text: str) -> float:
+    """A SPICE number with an optional scale letter and unit: 8p, 8pF, 2e-12."""
+    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)[a-zA-Z]*\s*", text)
+    if not match:
+        raise BenchError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def column_load() -> float:
+    """The row's cload, else the benches' default; it must be a positive capacitance."""
+    cl = spice_value(os.environ.get("SIGNOFF_CLOAD", DEFAULT_LOAD))
+    if not 0 < cl < 1e-9:
+        raise BenchError(f"column load {cl:g} F is not a capacitance of a column")
+    return cl
 
 
 def device_size(netlist: Path, instance: str) -> dict[str, float]:
@@ -63,30 +90,30 @@ def kit_slope(name: str) -> float:
     return float(match.group(1))
 
 
-def block_ac(header: Path, netlist: Path, folder: Path, vin: float) -> extract.Level:
+def block_ac(header: Path, netlist: Path, folder: Path, stage: str, cl: float, vin: float) -> extract.Level:
     work = folder / f"ac_{vin:.1f}"
     body = (spice.DECKS / "blocks_ac.sp").read_text()
     outputs = [f"y_{name}.txt" for name in extract.SOURCES.values()]
-    spice.run(spice.deck(f"blocks_ac at in = {vin:g} V", header, netlist, {"vin": vin}, body),
+    spice.run(spice.deck(f"blocks_ac at in = {vin:g} V", header, netlist, stage, {"vin": vin, "cload": cl}, body),
               work, "blocks_ac", outputs)
-    return read_level(work)
+    return read_level(work, cl)
 
 
-def read_level(work: Path) -> extract.Level:
-    """The parameters of one blocks_ac run, from its log and tables."""
+def read_level(work: Path, cl: float) -> extract.Level:
+    """The parameters of one blocks_ac run, from its log and tables, into the load cl."""
     log = work / "blocks_ac.log"
     if not log.is_file():
         raise SpiceError(f"missing {log}")
     op = spice.printed(log.read_text(), OP_NAMES, str(log))
     freq, y = extract.admittances(work)
-    return extract.level(freq, y, op)
+    return extract.level(freq, y, op, cl)
 
 
-def block_dc(header: Path, netlist: Path, folder: Path, p: extract.Level) -> tuple[extract.Curve, extract.Curve]:
+def block_dc(header: Path, netlist: Path, folder: Path, stage: str, p: extract.Level) -> tuple[extract.Curve, extract.Curve]:
     work = folder / f"dc_{p.vin:.1f}"
     body = (spice.DECKS / "blocks_dc.sp").read_text()
-    params = {"vin": p.vin, "vout": p.vout, "vo1": p.vo1}
-    spice.run(spice.deck(f"blocks_dc at in = {p.vin:g} V", header, netlist, params, body),
+    params = {"vin": p.vin, "vout": p.vout, "vo1": p.vo1, "cload": p.cl}
+    spice.run(spice.deck(f"blocks_dc at in = {p.vin:g} V", header, netlist, stage, params, body),
               work, "blocks_dc", ["pair.txt", "cs.txt"])
     return read_curves(work, p)
 
@@ -99,11 +126,12 @@ def read_curves(work: Path, p: extract.Level) -> tuple[extract.Curve, extract.Cu
     return pair, cs
 
 
-def block_noise(header: Path, netlist: Path, folder: Path) -> tuple[np.ndarray, ...]:
+def block_noise(header: Path, netlist: Path, folder: Path, stage: str, cl: float) -> tuple[np.ndarray, ...]:
     work = folder / "noise"
     body = (spice.DECKS / "blocks_noise.sp").read_text()
     outputs = ["noise_ota.txt", "noise_cs.txt", "noise_bias.txt"]
-    spice.run(spice.deck("blocks_noise at in = 1.0 V", header, netlist, {"vin": 1.0}, body), work, "blocks_noise", outputs)
+    spice.run(spice.deck("blocks_noise at in = 1.0 V", header, netlist, stage, {"vin": 1.0, "cload": cl}, body),
+              work, "blocks_noise", outputs)
     tables = [spice.table(work / name, 2, least_rows=50) for name in outputs]
     freq = tables[0][:, 0]
     for name, data in zip(outputs, tables):
@@ -112,22 +140,34 @@ def block_noise(header: Path, netlist: Path, folder: Path) -> tuple[np.ndarray, 
     return freq, tables[0][:, 1], tables[1][:, 1], tables[2][:, 1]
 
 
-def mirror(header: Path, netlist: Path, folder: Path, size: dict[str, float], it: float) -> float:
+def mirror(header: Path, netlist: Path, folder: Path, stage: str, size: dict[str, float], it: float) -> float:
     """gm of one mirror device of this size at drain current it / 2."""
     work = folder / "mirror"
     params = {"w3": size["w"], "l3": size["l"], "nf3": size["nf"]}
     body = (spice.DECKS / "mirror_gm.sp").read_text()
-    spice.run(spice.deck("mirror device gm", header, netlist, params, body), work, "mirror_gm", ["mirror.txt"])
+    spice.run(spice.deck("mirror device gm", header, netlist, stage, params, body), work, "mirror_gm", ["mirror.txt"])
     return extract.mirror_gm(work / "mirror.txt", it / 2)
 
 
-def transistor_step(header: Path, netlist: Path, folder: Path) -> tuple[float, np.ndarray]:
+def step_deck(text: str, header: Path, netlist: Path, top: str, cl: float) -> str:
+    """The step bench's deck to run here: the corner's header, the cells and the
+    top in place of the deck's own includes, the top as its one dut, and the load.
+    (The header may hold a configuration's dut wrapper; here the top stands alone.)"""
+    lines = text.splitlines()
+    includes = [k for k, line in enumerate(lines) if line.lower().startswith(".include")]
+    duts = [k for k, line in enumerate(lines) if line.startswith("xdut ") and line.endswith(" dut")]
+    if not includes or len(duts) != 1 or text.count(STEP_LOAD) != 1:
+        raise BenchError(f"benches/step.sp no longer includes the tops, holds one xdut and sets {STEP_LOAD} as expected")
+    lines[duts[0]] = lines[duts[0]][: -len("dut")] + top
+    ours = [f".include {header}", f".include {netlist}", f".include {ROOT / 'netlist' / (top + '.spice')}"]
+    kept = [line for k, line in enumerate(lines) if k not in includes]
+    kept[includes[0]:includes[0]] = ours
+    return "\n".join(kept).replace(STEP_LOAD, f".param cload={cl:.6g}") + "\n"
+
+
+def transistor_step(header: Path, netlist: Path, folder: Path, top: str, cl: float) -> tuple[float, np.ndarray]:
     """The step bench's own deck on the transistors, re-run here."""
-    text = (ROOT / "benches/step.sp").read_text()
-    include = ".include ../netlist/teak_buffer.spice"
-    if include not in text:
-        raise BenchError("benches/step.sp no longer includes the top as expected")
-    text = text.replace(include, f".include {header}\n.include {netlist}\n.include {ROOT / 'netlist/teak_buffer.spice'}")
+    text = step_deck((ROOT / "benches/step.sp").read_text(), header, netlist, top, cl)
     work = folder / "step"
     log = spice.run(text, work, "step", ["step_out.txt"])
     settle = spice.printed(log, STEP_FIGURES, str(work / "step.log"))["settle_ns"]
@@ -142,15 +182,20 @@ def model_settle(levels: dict[float, extract.Level], curves: dict) -> tuple[floa
     return 1e9 * max(times), {"rise": rise, "fall": fall}
 
 
-def main() -> int:
+def main(argv: list[str]) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m model.bench")
+    parser.add_argument("--top", choices=sorted(TOPS), default="teak_buffer")
+    top = parser.parse_args(argv).top
+    stage = TOPS[top]
     header, netlist, folder = environment()
-    levels = {vin: block_ac(header, netlist, folder, vin) for vin in LEVELS}
-    curves = {vin: block_dc(header, netlist, folder, levels[vin]) for vin in (0.9, 1.1)}
-    freq, e_ota, i_cs, i_bias = block_noise(header, netlist, folder)
+    cl = column_load()
+    levels = {vin: block_ac(header, netlist, folder, stage, cl, vin) for vin in LEVELS}
+    curves = {vin: block_dc(header, netlist, folder, stage, levels[vin]) for vin in (0.9, 1.1)}
+    freq, e_ota, i_cs, i_bias = block_noise(header, netlist, folder, stage, cl)
     pair = device_size(ROOT / "netlist/teak_ota.spice", "xm1")
     load = device_size(ROOT / "netlist/teak_ota.spice", "xm3")
-    gm3 = mirror(header, netlist, folder, load, levels[1.0].it)
-    transistor_ns, transistor_wave = transistor_step(header, netlist, folder)
+    gm3 = mirror(header, netlist, folder, stage, load, levels[1.0].it)
+    transistor_ns, transistor_wave = transistor_step(header, netlist, folder, top, cl)
 
     loop = buffer.worst_margins(list(levels.values()))
     settle_ns, edges = model_settle(levels, curves)
@@ -181,6 +226,8 @@ def main() -> int:
 
     record = {
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
+        "top": top,
+        "cload": cl,
         "figures": figures,
         "gm3": gm3,
         "levels": {f"{vin:.1f}": p.as_dict() for vin, p in levels.items()},
@@ -200,7 +247,7 @@ def main() -> int:
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except (SpiceError, BenchError, ValueError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

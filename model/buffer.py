@@ -8,7 +8,6 @@ from model.extract import Curve, Level
 
 _trapezoid = getattr(np, "trapezoid", None) or np.trapz
 
-CL = 2e-12          # the column load
 RS = 1e3            # the benches' source resistance into in
 BAND_V = 0.2e-3     # 0.1% of the 200 mV step
 EDGE_S = 1e-9       # the bench's input edge
@@ -43,7 +42,7 @@ def nodes(p: Level, s: complex) -> np.ndarray:
 
 
 def total_out(p: Level) -> float:
-    return p.c2 + p.cin + CL + p.cc + p.cob
+    return p.c2 + p.cin + p.cl + p.cc + p.cob
 
 
 def fb_column(p: Level, s: complex) -> np.ndarray:

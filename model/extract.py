@@ -54,6 +54,7 @@ class Level:
     cob: float       # out to vbn
     gb: float        # conductance at vbn, all blocks
     cb: float        # vbn to ground, all blocks, less cob
+    cl: float = 2e-12  # the column load this level drives
 
     def as_dict(self) -> dict[str, float]:
         return asdict(self)
@@ -127,8 +128,9 @@ def fit_pair(freq: np.ndarray, gd: np.ndarray) -> tuple[float, float, float, flo
     return gm1, pm, td, cx
 
 
-def level(freq: np.ndarray, y: dict, op: dict[str, float]) -> Level:
-    """Parameters at one input level from its admittances and operating point."""
+def level(freq: np.ndarray, y: dict, op: dict[str, float], cl: float) -> Level:
+    """Parameters at one input level from its admittances and operating point,
+    driving the column load cl."""
     def low(port: str, source: str) -> float:
         return float(y[(port, source)][0].real)
 
@@ -171,8 +173,9 @@ def level(freq: np.ndarray, y: dict, op: dict[str, float]) -> Level:
         cob=cob,
         gb=float(vbn_sum[0].real),
         cb=_cap(freq, vbn_sum) - cob,
+        cl=cl,
     )
-    positive = ("it", "gm1", "g1", "gmt", "cin", "cii", "rz", "cc", "c1", "gm7", "g2", "c2", "gm8", "gb", "cb")
+    positive = ("cl", "it", "gm1", "g1", "gmt", "cin", "cii", "rz", "cc", "c1", "gm7", "g2", "c2", "gm8", "gb", "cb")
     bad = [name for name in positive if not getattr(found, name) > 0]
     if bad:
         raise SpiceError(f"block parameters not positive at in = {op['op_vin']:g} V: {', '.join(bad)}")

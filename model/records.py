@@ -1,5 +1,6 @@
 """Model records outside CI."""
 
+import json
 import sys
 from pathlib import Path
 
@@ -13,9 +14,21 @@ CENTRE = 1.0
 NOISE_SPOTS = (10.0, 1e3, 1e5, 1e7)
 
 
+def run_load(run: Path) -> float:
+    """The column load that the model run took, from its model.json."""
+    path = run / "model.json"
+    if not path.is_file():
+        raise SpiceError(f"missing {path}")
+    try:
+        return float(json.loads(path.read_text())["cload"])
+    except (KeyError, ValueError, TypeError):
+        raise SpiceError(f"{path}: no readable cload") from None
+
+
 def settling(run: Path) -> list[tuple[int, float, float]]:
-    up = bench.read_level(run / "ac_1.1")
-    down = bench.read_level(run / "ac_0.9")
+    cl = run_load(run)
+    up = bench.read_level(run / "ac_1.1", cl)
+    down = bench.read_level(run / "ac_0.9", cl)
     up_curves = bench.read_curves(run / "dc_1.1", up)
     down_curves = bench.read_curves(run / "dc_0.9", down)
     rows = []
@@ -39,7 +52,7 @@ def noise(run: Path) -> tuple[np.ndarray, np.ndarray, float, float]:
     freq, en = data[:, 0], data[:, 1]
     if freq[0] > 10.5 or freq[-1] < 0.99e8:
         raise SpiceError(f"{path}: does not span 10 Hz to 100 MHz")
-    gain = np.abs(buffer.follower_gain(bench.read_level(run / "ac_1.0"), freq))
+    gain = np.abs(buffer.follower_gain(bench.read_level(run / "ac_1.0", run_load(run)), freq))
     return freq, en, buffer.integrated(freq, en), buffer.integrated(freq, en * gain)
 
 

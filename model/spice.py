@@ -17,9 +17,14 @@ TIMEOUT_S = 900
 __all__ = ["SpiceError", "run", "printed", "table", "deck", "DECKS"]
 
 
-def deck(title: str, header: Path, netlist: Path, params: dict[str, float], body: str) -> str:
-    """A plain deck: title, the corner's header, the cells, the operating point, the body."""
-    lines = [f"* {title}", f".include {header}", f".include {netlist}"]
+def deck(title: str, header: Path, netlist: Path, stage: str, params: dict[str, float], body: str) -> str:
+    """A plain deck: title, the corner's header, the cells, second_stage as the
+    named second-stage cell, the operating point and load, the body."""
+    lines = [f"* {title}", f".include {header}", f".include {netlist}",
+             "* the second stage that the decks instantiate",
+             ".subckt second_stage vdd vss pdb o1 out vbn",
+             f"xstage vdd vss pdb o1 out vbn {stage}",
+             ".ends second_stage"]
     if params:
         lines.append(".param " + " ".join(f"{name}={value:.9g}" for name, value in params.items()))
     return "\n".join(lines) + "\n" + body

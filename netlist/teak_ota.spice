@@ -1,6 +1,6 @@
 * teak_ota first stage
 
-.subckt teak_ota vdd vss inp inn o1 vbn vbpc
+.subckt teak_ota vdd vss inp inn o1 s3 s4 vbn vbpc
 
 * input pair, inp on the o1 side
 * nfet_01v8_lvt tt 27C L=3 gm/ID 13.3: 0.73 uA/um, gm/gds 160, Vdsat 0.12 V

@@ -12,13 +12,13 @@ xref vdd 0 pd pdb iref teak_bref
 xbcas vdd 0 pd pdb iref vbn vbpc teak_bcas
 
 * first stage: inn and o1 held, inp swept
-xota vdd 0 inp inn o1h vbn vbpc teak_ota
+xota vdd 0 inp inn o1h s3 s4 vbn vbpc teak_ota
 v_inp inp 0 {vin}
 v_inn inn 0 {vout}
 v_o1h o1h 0 {vo1}
 
 * second stage: out held, o1 swept
-xcs vdd 0 pdb o1s outh vbn teak_cs
+xcs vdd 0 pdb o1s outh vbn second_stage
 v_o1s o1s 0 {vo1}
 v_outh outh 0 {vout}
 

@@ -11,9 +11,9 @@ v_inp in 0 dc {vin} ac 1
 
 xref vdd 0 pd pdb iref teak_bref
 xbcas vdd 0 pd pdb iref vbn_b vbpc teak_bcas
-xota vdd 0 in fb_o o1_o vbn_o vbpc teak_ota
-xcs vdd 0 pdb o1_c out_c vbn_c teak_cs
-cload out 0 2p
+xota vdd 0 in fb_o o1_o s3 s4 vbn_o vbpc teak_ota
+xcs vdd 0 pdb o1_c out_c vbn_c second_stage
+cload out 0 {cload}
 
 l_o1 o1_o o1_c 1e6
 l_out out_c out 1e6

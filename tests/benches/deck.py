@@ -5,21 +5,25 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-BUFFER_INCLUDE = ".include ../netlist/teak_buffer.spice"
-LEAF_INCLUDE = re.compile(r"^\.include \.\./netlist/teak_\w+\.spice\n", re.MULTILINE)
+DUT_INCLUDE = ".include top/teak_buffer.spice"
+OWN_INCLUDE = re.compile(r"^\.include (?:top|\.\./netlist)/teak_\w+\.spice\n", re.MULTILINE)
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def splice(bench, stand_in, params):
-    """Return the bench's text with the buffer swapped for a stand-in."""
+    """Return the bench's text with the buffer swapped for a stand-in: the
+    base's dut wrapper around the stand-in's teak_buffer, and no block netlists."""
     text = (ROOT / "benches" / bench).read_text()
-    if text.count(BUFFER_INCLUDE) != 1:
-        raise ValueError(f"{bench}: expected one line '{BUFFER_INCLUDE}'")
-    text = text.replace(BUFFER_INCLUDE, "@stand_in@")
+    if text.count(DUT_INCLUDE + "\n") != 1:
+        raise ValueError(f"{bench}: expected one line '{DUT_INCLUDE}'")
+    text = text.replace(DUT_INCLUDE + "\n", "@stand_in@\n")
 
-    # drop the leaf blocks' schematics, which the stand-in replaces
-    text = LEAF_INCLUDE.sub("", text)
+    # drop the other tops and the blocks' schematics, which the stand-in replaces
+    text = OWN_INCLUDE.sub("", text)
+    if ".include" in text:
+        raise ValueError(f"{bench}: an include the stand-in does not replace")
     lines = [f".param {name}={value}" for name, value in params.items()]
+    lines.append(f".include {ROOT / 'benches' / 'top' / 'teak_buffer.spice'}")
     lines.append(f".include {ROOT / 'tests' / 'cases' / stand_in}")
     return text.replace("@stand_in@", "\n".join(lines))
 

@@ -239,3 +239,55 @@ met4 onto teak_cs's pull-up gate head: that met1 head is 0.23 um tall, less
 than a via1 (0.15 um) and its enclosure (0.055 um a side) need. Fix: a met1
 pad of 0.32 x 0.26 um over the head in `layout/teak_buffer.py`. Then zero
 errors and SIGNOFF PASS.
+
+## Benches: choosing the top with `.if`
+
+The first way to let a configuration choose its top was a `.param drive`
+from the configuration and `.if (drive == 4) ... .else ... .endif` around
+each bench's dut. ngspice-45 refused every such deck: with any `.if` in a
+deck (even `.if (1 == 1)`, even inside a subcircuit) it evaluated every
+model of the kit's library at once and stopped on about 45 `Undefined
+parameter` errors; and an instance in the branch not taken was still
+expanded, so its cells had to exist. Fix: each bench instantiates `dut`,
+defined in `benches/top/teak_buffer.spice` (the base) and
+`benches/top/teak_buffer_x4.spice`; the deck includes both, base first, and
+the x4 configurations include theirs ahead of the deck through `[spice]
+include`. ngspice keeps the first definition of a subcircuit and warns of
+the second. Inner probes gained a level (`xdut.xtop.o1`).
+
+## x4 second stage: cascode compensation rings
+
+The first cut of `teak_cs_x4` fed Cc from `out` into `s4` (cascode
+compensation, the plan's preference). At tt and 8 pF its falling step rang
+at about 45 MHz and settled in 115 to 205 ns against the 100 ns target,
+though its phase margin at the crossing was larger than the Miller cut's.
+Cause: Cc loads `s4` in the stage's own loop; the damping of the pole pair
+it forms goes as gm6 / Cc, about twice the UGF with this first stage
+(zeta about 0.4 at 8 pF). Seven cascode cuts (longer and shorter xm7, more
+Cc, Rc in series, more C1, half the Cc into `s4`) are in
+`notes/x4_compensation.md`; none met 100 ns with 60 deg. Fix: Miller
+compensation with the base's Rz, at the same current.
+
+## x4 second stage: Miller with the long CS device
+
+The Miller cut with xm7 at L = 1.5 um (W = 272 um, teak_cs's length) gave
+54.1 deg at ff_cold and 8 pF against the 60 deg target: xm7's gate
+capacitance on `o1` lowers p2. Fix: L = 1 um, W = 170 um at the same
+current density (65.2 deg; A2 31.7 dB at ss_hot against the 30 dB target).
+
+## x4 second stage: the bias kick of 48 load units
+
+With teak_bcas's 6 pF on `vbn` alone, the 48 load units' Cgd kicked `vbn`
+by 1.4 mV on each output step, and the first stage carried that into a
+0.2 mV output tail that decayed over about 250 ns (tt, 8 pF): the band is
+0.2 mV. Runs with an ideal 6, 10 and 14 pF more on `vbn` left 0.085, 0.057
+and 0.043 mV at 150 ns. Fix: five 2 pF gate capacitors on `vbn` in
+teak_cs_x4, beside the load row.
+
+## Model bench: the configuration's dut in the header
+
+The x4 model bench first failed on its own step run with `Warning:
+redefinition of .subckt dut`: the corner's header that signoff hands a
+command bench holds the configuration's `[spice] include`, the x4 dut
+wrapper, and the bench included it again. Fix: the model bench's step deck
+instantiates the top itself, in place of `dut`, and includes no wrapper.
