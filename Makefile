@@ -33,7 +33,7 @@ plots: layout offset300
 		$(PLOTRUNS)/startup_tt/spec/startup/tt_tramp_100u/startup_out.txt $(PLOTRUNS)/wake_tt/spec/wake/tt/wake_out.txt doc/startup_tt.png
 	$(PYTHON) tools/plots.py noise $(PLOTRUNS)/noise_tt/spec/noise/tt/noise_spectrum.txt $(PLOTRUNS)/model_tt/spec/model/tt doc/noise_tt.png
 	$(PYTHON) tools/plots.py offset build/signoff/teak_buffer.sim.offset/spec/offset $(PLOTRUNS)/model_tt/spec/model/tt doc/offset_tt.png
-	@for block in teak_bref teak_bcas teak_ota teak_cs teak_buffer; do \
+	@for block in teak_bref teak_bcas teak_ota teak_cs teak_cs_x4 teak_buffer; do \
 		echo "$(PYTHON) tools/plots.py layout build/gds/$$block.gds doc/layout_$$block.png"; \
 		$(PYTHON) tools/plots.py layout build/gds/$$block.gds doc/layout_$$block.png || exit 1; \
 	done
@@ -43,7 +43,7 @@ tables:
 	$(PYTHON) -m tools.gmid.sweep --out build/gmid
 
 # drawn blocks, into build/gds/
-LAYOUTS := layout/teak_bref.py layout/teak_bcas.py layout/teak_ota.py layout/teak_cs.py layout/teak_buffer.py
+LAYOUTS := layout/teak_bref.py layout/teak_bcas.py layout/teak_ota.py layout/teak_cs.py layout/teak_cs_x4.py layout/teak_buffer.py
 layout:
 	@mkdir -p build/gds
 	@for script in $(LAYOUTS); do \
@@ -80,13 +80,15 @@ crossings:
 	done > build/crossings.log 2>&1; cat build/crossings.log; exit $$status
 
 # phase margin against load, both variants at ff_cold, 2 to 10 pF, outside CI;
-# results go into notes/load_range.md and the datasheet by hand
+# results go into notes/load_range.md and the datasheet by hand, the plot into doc/pm_load.png
 LOADS := 2p,3p,4p,5p,6p,7p,8p,9p,10p
 pmload:
 	@mkdir -p build
 	@status=0; for config in signoff/teak_buffer.toml signoff/teak_buffer_x4.toml; do \
+		echo "== $$config"; \
 		signoff sim $$config loop --corner ff_cold --at cload=$(LOADS) || status=1; \
-	done > build/pmload.log 2>&1; grep -h "^loop" build/pmload.log; exit $$status
+	done > build/pmload.log 2>&1; grep -h "^==\|^loop" build/pmload.log; \
+	[ $$status -eq 0 ] && $(PYTHON) tools/plots.py pmload build/pmload.log doc/pm_load.png
 
 # least margin over Vdsat, schematic, outside CI; results go into notes/crossings.md by hand
 HEADROOM := tt ss_hot ss_cold ff_cold ss_rclow_hot ff_hot_lv

@@ -97,14 +97,14 @@ def mim_capacitor(cell, x, y, side):
     return bottom, top
 
 
-def main(path):
-    library = gdstk.Library("teak_cs", unit=1e-6, precision=5e-9)
-    cell = library.new_cell("teak_cs")
-
-    # draw the load: two rows of ten units on shared poly, an all-vss dummy at each row end
-    print("teak_cs: load rows")
-    row_b, row_a = 0.0, 6.8
-    load_fingers = LOAD_UNITS // 2 + 2
+def load_rows(cell, row_b, units):
+    """Draw the load units in two rows on shared poly above row_b, an all-vss
+    dummy at each row end; join their gates (vbn) by a poly bar in the gap
+    between the rows and tie each dummy's gate to its outer vss strip.
+    Return the rows' strips (met1), the bar's met1, row a's y, the fingers
+    of a row and the rows' end."""
+    row_a = row_b + 6.8
+    load_fingers = units // 2 + 2
     pitch = STRIP + LOAD_LENGTH
     load_end = load_fingers * pitch + STRIP
     strips_b = finger_row(cell, 0, row_b, LOAD_WIDTH, LOAD_LENGTH, load_fingers,
@@ -112,23 +112,32 @@ def main(path):
     strips_a = finger_row(cell, 0, row_a, LOAD_WIDTH, LOAD_LENGTH, load_fingers)
     box(cell, "nsdm", *grow((0, row_b, load_end, row_a + LOAD_WIDTH), IMPLANT))
 
-    # join the units' gates (vbn) by a poly bar in the gap between rows
-    bar_low, bar_high = 5.715, 5.885
+    bar_low, bar_high = row_b + 5.715, row_b + 5.885
     gate_first = STRIP + pitch
     gate_last = STRIP + (load_fingers - 2) * pitch + LOAD_LENGTH
     box(cell, "poly", gate_first, bar_low - 0.1, gate_last, bar_high + 0.1)
     box(cell, "npc", STRIP, bar_low - 0.1, load_end - STRIP, bar_high + 0.1)
     licons = cuts(cell, "licon", gate_first + 0.1, bar_low, gate_last - 0.1, bar_high)
     li = box(cell, "li", *grow(licons, 0.08, 0))
-    vbn = box(cell, "met1", *grow(cuts(cell, "mcon", *li), 0.06, 0.06))
+    bar = box(cell, "met1", *grow(cuts(cell, "mcon", *li), 0.06, 0.06))
 
-    # tie each dummy's gate to its outer vss strip in li
     for gate, outer in ((STRIP, 0), (STRIP + (load_fingers - 1) * pitch, load_end - STRIP)):
         licons = cuts(cell, "licon", gate + 0.1, bar_low, gate + LOAD_LENGTH - 0.1, bar_high)
         box(cell, "li", min(licons[0] - 0.08, outer + 0.06), bar_low,
             max(licons[2] + 0.08, outer + 0.23), bar_high)
         box(cell, "li", outer + 0.06, row_b + 0.1, outer + 0.23, row_a + LOAD_WIDTH - 0.1)
         box(cell, "met1", outer, row_b, outer + STRIP, row_a + LOAD_WIDTH)
+    return strips_b, strips_a, bar, row_a, load_fingers, load_end
+
+
+def main(path):
+    library = gdstk.Library("teak_cs", unit=1e-6, precision=5e-9)
+    cell = library.new_cell("teak_cs")
+
+    # draw the load: two rows of ten units on shared poly, an all-vss dummy at each row end
+    print("teak_cs: load rows")
+    row_b = 0.0
+    strips_b, strips_a, vbn, row_a, load_fingers, load_end = load_rows(cell, row_b, LOAD_UNITS)
 
     # ring the load and Rz with p-tap (vss)
     print("teak_cs: p-tap ring")

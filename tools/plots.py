@@ -295,6 +295,42 @@ def layout(gds_path, png_path):
     save(figure, png_path, dpi=80)
 
 
+PMLOAD_LINE = re.compile(r"^loop ff_cold cload=([0-9.]+)p: .*pm_deg=([-+0-9.eE]+)")
+
+
+def pmload(log_path, png_path):
+    """Phase margin against load, one curve for each configuration's section
+    ("== CONFIG" and its loop lines) of make pmload's log."""
+    print(f"reading {log_path}")
+    try:
+        lines = Path(log_path).read_text().splitlines()
+    except OSError as error:
+        raise SystemExit(f"{log_path}: {error}")
+    curves, config = {}, None
+    for line in lines:
+        if line.startswith("== "):
+            config = line[3:].strip()
+            curves[config] = []
+        match = PMLOAD_LINE.match(line)
+        if match:
+            if config is None:
+                raise SystemExit(f"{log_path}: a loop line before any configuration")
+            curves[config].append((float(match.group(1)), float(match.group(2))))
+    if len(curves) < 2 or any(len(points) < 2 for points in curves.values()):
+        raise SystemExit(f"{log_path}: expected two configurations with loop lines each")
+    figure, axis = plt.subplots(figsize=(5.5, 3.2))
+    for config, points in curves.items():
+        load_pf, pm = np.array(sorted(points)).T
+        axis.plot(load_pf, pm, "o-", label=Path(config).stem)
+    axis.axhline(55, color="grey", linestyle=":", label="limit 55 deg")
+    axis.axhline(60, color="grey", linestyle="--", label="x4 target 60 deg")
+    axis.set_xlabel("column load (pF)")
+    axis.set_ylabel("phase margin (deg)")
+    axis.set_title("follower phase margin at ff_cold, worst of three levels")
+    axis.legend(fontsize=8)
+    save(figure, png_path)
+
+
 def save(figure, png_path, dpi=110):
     figure.tight_layout()
     # mark the file as generated
@@ -309,11 +345,12 @@ USAGE = """usage: plots.py COMMAND INPUT... PNG
   startup RAMP_FAST RAMP_SLOW WAKE PNG    startup_out.txt twice, wake_out.txt
   noise NOISE_SPECTRUM MODEL_RUN PNG
   offset SAMPLES_DIR MODEL_RUN PNG        spec/offset of a run with samples
-  layout GDS PNG"""
+  layout GDS PNG
+  pmload PMLOAD_LOG PNG                   make pmload's log, both variants"""
 
 if __name__ == "__main__":
     commands = {"step": (step, 2), "model_step": (model_step, 2), "loop": (loop, None),
-                "startup": (startup, 4), "noise": (noise, 3), "offset": (offset, 3), "layout": (layout, 2)}
+                "startup": (startup, 4), "noise": (noise, 3), "offset": (offset, 3), "layout": (layout, 2), "pmload": (pmload, 2)}
     if len(sys.argv) < 4 or sys.argv[1] not in commands:
         raise SystemExit(USAGE)
     function, count = commands[sys.argv[1]]

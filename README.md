@@ -3,9 +3,11 @@
 Teak-Buffer is a unity-gain reference buffer for the column readout of an
 image sensor, on SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 125 C). It copies a
 1.0 V reference from the bench onto a 2 pF column load and settles a 200 mV
-step to 0.1% in about 51 ns at typical. A Python model, with parameters
-measured at nets in block runs, agrees with the transistors' settling to
-within 3% at every corner.
+step to 0.1% in about 51 ns at typical. A second drive strength,
+`teak_buffer_x4`, holds the same reference across 2 to 8 pF for column
+arrays up to four times as large ("The x4 drive strength" below). A Python
+model, with parameters measured at nets in block runs, agrees with the
+transistors' settling to within 3% at every corner, for both.
 
 The usual five-transistor OTA with a common-source stage loses gain and phase
 margin when the process is slow and hot. Teak-Buffer is a two-stage Miller
@@ -83,6 +85,7 @@ extracted and the other blocks as schematics.
 | teak_bcas | 1502 um2 (3000) | least margin over Vdsat, at least 50 mV | 64.6 mV | 73.9 mV | 57.9 mV |
 | teak_ota | 1819 um2 (4000) | A1 = v(o1) / (v(in) - v(fb)), at least 36 dB | 42.9 dB | 42.5 dB | 43.0 dB |
 | teak_cs | 3078 um2 (6000) | A2 = v(out) / v(o1), at least 30 dB | 35.1 dB | 34.1 dB | 35.0 dB |
+| teak_cs_x4 | 5458 um2 (12000) | A2 = v(out) / v(o1) into 8 pF, at least 30 dB | 32.98 dB | 31.72 dB | 33.12 dB |
 
 Both gains are taken at 10 Hz in the follower with the test signal in series
 with `fb`, so the pair sees no common-mode signal (`benches/gain1.sp`,
@@ -116,19 +119,88 @@ met4 along a channel of its own.
 
 The datasheet, `doc/datasheet.md`, gives every corner.
 
+## The x4 drive strength
+
+`teak_buffer_x4` (`netlist/teak_buffer_x4.spice`) has the base's pins, bias
+blocks and first stage, and a second stage for 2 to 8 pF, `teak_cs_x4`:
+the CS device at 288 uA (W = 170 um, L = 1 um), 48 load units from `vbn`,
+five 2 pF gate capacitors that hold `vbn` against the output step's kick,
+and Miller compensation with the base's Rz and Cc. Cascode compensation
+into `s4` was compared with it at the same current and rang at about 45 MHz
+on the falling step at 8 pF; the comparison and the reason are in
+`notes/x4_compensation.md`.
+
+Figures from `signoff run signoff/teak_buffer_x4.toml` in `make test`, all
+four blocks (teak_bref, teak_bcas, teak_ota, teak_cs_x4) from their C-only
+extraction, over the same four corners; each row is taken at the loads its
+locked row names.
+
+| row | limit | worst | where | netlist | status |
+|---|---|---|---|---|---|
+| open-loop DC gain, 8 pF | at least 66 dB | 71.8 dB | ss_hot | fully extracted | met |
+| phase margin, 2 and 8 pF | at least 55 deg | 67.0 deg | ff_cold, 8 pF | fully extracted | met |
+| unity-gain frequency, 8 pF | at least 8 MHz | 10.75 MHz | ss_hot | fully extracted | met |
+| 0.1% settling, typical, 2 and 8 pF | at most 150 ns | 87.0 ns (66.1 at 8 pF) | tt, 2 pF | fully extracted | met |
+| 0.1% settling, every corner, 2 and 8 pF | at most 250 ns | 120.7 ns (99.8 at 8 pF) | ss_hot, 2 pF | fully extracted | met |
+| ready after a 1 us or 100 us supply ramp, 8 pF | at most 10 us | 1.75 us | ss_cold, 1 us ramp | fully extracted | met |
+| start-up device current after start-up, 8 pF | at most 0.5 uA | 1.6 pA | ss_hot | fully extracted | met |
+| ready after power-down is released, 8 pF | at most 10 us | 2.07 us | ss_cold | fully extracted | met |
+| start-up device current after wake, 8 pF | at most 0.5 uA | 1.6 pA | ss_hot | fully extracted | met |
+| input offset sigma, 30 fixed seeds, 8 pF | at most 2.5 mV | 1.47 mV | tt | fully extracted | met |
+| supply current, 8 pF | at most 480 uA | 358 uA | tt | fully extracted | met |
+| power-down supply current (own row), 8 pF | at most 1 uA | 0.78 nA | tt | fully extracted | met |
+| model settling against transistors, 8 pF | at most 15% | 0.82% | ff_cold | model and fully extracted | met |
+| input noise at 100 kHz (stretch), 8 pF | at most 30 nV/rtHz | 22.7 nV/rtHz | ss_hot | fully extracted | met |
+| supply rejection at DC (stretch), 8 pF | at least 60 dB | 76.0 dB | ss_hot | fully extracted | met |
+
+The model bench runs with `--top teak_buffer_x4`: the same equations with
+teak_cs_x4's parameters, measured at its nets, and the row's load.
+`signoff/teak_cs_x4.toml` checks the drawn stage alone and ends `SIGNOFF
+PASS`: 5458 um2 (limit 12000), A2 at 8 pF 32.98 dB at tt, 31.72 at ss_hot
+and 33.12 at ff_cold (at least 30), the stage extracted and the other blocks
+as schematics. The x4 variant is not assembled as a macro; its four blocks
+are drawn and extracted.
+
+Phase margin against load at ff_cold, the corner of least margin, both
+variants with their blocks extracted (`make pmload`, outside CI;
+`notes/load_range.md`, `doc/pm_load.png`):
+
+| load | 2 pF | 3 pF | 4 pF | 6 pF | 8 pF | 10 pF |
+|---|---|---|---|---|---|---|
+| teak_buffer, PM deg | 64.3 | 58.3 | 53.4 | 46.1 | 41.0 | 37.3 |
+| teak_buffer_x4, PM deg | 85.8 | 82.2 | 78.8 | 72.5 | 67.0 | 62.5 |
+
+### Choosing the variant
+
+- Up to about 3 pF of column load, take `teak_buffer`: 185 uA, 51 ns to
+  0.1% at typical into 2 pF, a drawn macro with its LEF.
+- From 3 to 8 pF, take `teak_buffer_x4`: it keeps 67 deg or more at ff_cold
+  up to 8 pF, where the base falls to 41 deg, at 358 uA. Into 2 pF it is
+  the slower of the two (87 ns against 51 ns at typical): its larger second
+  pole leaves the loop overdamped there.
+- Both have the same pins, bias, input range and offset; the x4 stage is
+  5458 um2 against teak_cs's 3078 um2.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design
 machines (`signoff help`). It judges the benches' figures against the locked
 limits in `signoff/teak_buffer.limits.toml`, plants the faults in
 `tests/faults/` and checks that each is caught. Only a run whose last line is
-`SIGNOFF PASS` is signed off. All six configurations,
+`SIGNOFF PASS` is signed off. All eight configurations,
 `signoff/teak_buffer.toml`, `signoff/teak_buffer_macro.toml`,
-`signoff/teak_bref.toml`, `signoff/teak_bcas.toml`, `signoff/teak_ota.toml`
-and `signoff/teak_cs.toml`, end `SIGNOFF PASS`. `signoff/pending`, which
-`make test` prints, lists the two variants, `teak_buffer_x4` and
-`teak_buffer_trim`, as not built yet; their locked limits are in
-`signoff/teak_buffer_x4.limits.toml` and `signoff/teak_buffer_trim.limits.toml`.
+`signoff/teak_buffer_x4.toml`, `signoff/teak_bref.toml`,
+`signoff/teak_bcas.toml`, `signoff/teak_ota.toml`, `signoff/teak_cs.toml`
+and `signoff/teak_cs_x4.toml`, end `SIGNOFF PASS`. `signoff/pending`, which
+`make test` prints, lists the trimmed variant, `teak_buffer_trim`, as not
+built yet; its locked limits are in `signoff/teak_buffer_trim.limits.toml`.
+
+Each bench instantiates `dut`. `benches/top/teak_buffer.spice` defines it
+as the base top and comes first in every deck; the x4 configurations
+include `benches/top/teak_buffer_x4.spice` ahead of the deck (`[spice]
+include`), and ngspice keeps the first definition, so there `dut` is
+`teak_buffer_x4` (with a warning that the second is ignored). Each bench
+takes its load as `{cload}`, 2 pF by default; the x4 rows set it.
 
 ## Getting started
 
@@ -147,10 +219,11 @@ test`. Other targets:
 | command | what it does |
 |---|---|
 | `make tables` | gm/ID tables into `build/gmid/` |
-| `make layout` | the four blocks and the macro into `build/gds/`, the macro's LEF into `build/lef/` |
-| `make plots` | the PNGs in `doc/`: step at tt and ss_hot with the model's, loop at three corners with the model's, start-up and wake, noise and offset with the model's, the four blocks' layouts and the macro's |
+| `make layout` | the five blocks (teak_cs_x4 among them) and the macro into `build/gds/`, the macro's LEF into `build/lef/` |
+| `make plots` | the PNGs in `doc/`: step at tt and ss_hot with the model's, loop at three corners with the model's, start-up and wake, noise and offset with the model's, the five blocks' layouts and the macro's |
 | `make records` | the model's records outside CI: settling against step size, noise spectrum and its integral |
-| `make crossings` | every bench of the whole circuit at the crossing corners, outside CI (`notes/crossings.md`) |
+| `make crossings` | every bench of the whole circuit at the crossing corners, and the x4 variant's loop and step at 2 and 8 pF, outside CI (`notes/crossings.md`) |
+| `make pmload` | phase margin against load, 2 to 10 pF, both variants at ff_cold, outside CI (`notes/load_range.md`, `doc/pm_load.png`) |
 | `make headroom` | the least margin over Vdsat and the device that sets it, at six corners, schematic, outside CI |
 | `make offset300` | the offset sigma from 300 fixed-seed samples, outside CI |
 | `make pdleak` | power-down output leakage with out forced to 0.2 and 1.6 V, at tt and ff 1.98 V 125 C, outside CI |
@@ -165,15 +238,15 @@ python3 -m tools.gmid.lookup nfet_01v8_lvt --corner tt --temp 27 --l 3 --gmid 12
 
 | path | contents |
 |---|---|
-| `netlist/` | hand-written SPICE, one block a file; `teak_buffer.spice` is the top |
-| `benches/` | plain ngspice decks, one a bench |
-| `signoff/` | the sign-off configurations (the whole buffer, the macro, and each drawn block), the locked limits of the buffer and its two variants, and `pending` |
-| `crossings/` | the crossing corners, for `make crossings` |
+| `netlist/` | SPICE, one block a file; `teak_buffer.spice` and `teak_buffer_x4.spice` are the tops; every file is hand-written but `teak_cs_x4.spice`, typed out by `teak_cs_x4.py` beside it |
+| `benches/` | plain ngspice decks, one a bench; `top/`, the two definitions of `dut` |
+| `signoff/` | the sign-off configurations (the whole buffer, the x4 variant, the macro, and each drawn block), the locked limits of the buffer and its two variants, and `pending` |
+| `crossings/` | the crossing corners (`corners.toml`) and the two variants' crossing configurations, for `make crossings` |
 | `tools/gmid/` | gm/ID table sweep and lookup |
-| `layout/` | gdstk scripts of the four blocks and the macro (which also writes the LEF), and `sky130.py`, their layers and shared shapes |
+| `layout/` | gdstk scripts of the five blocks and the macro (which also writes the LEF), and `sky130.py`, their layers and shared shapes |
 | `model/` | the buffer model: its equations (`buffer.py`), the fits from block runs (`extract.py`), signoff's command bench (`bench.py`), its block decks (`decks/`) and the records (`records.py`) |
 | `tools/plots.py` | the datasheet's plots |
 | `tests/` | pytest: gm/ID tools, the benches' measures on stand-ins (`tests/cases/`), and the model's equations and readers (`tests/model/`) |
 | `tests/faults/` | planted faults, applied to a copy by `signoff run` |
 | `doc/` | datasheet, plots, and `design_review.rst`: the design review's findings, their fixes and the tests or runs that cover them |
-| `notes/` | design failures, crossing runs, the step tolerance check, the reference's block runs |
+| `notes/` | design failures, crossing runs, the step tolerance check, the reference's block runs, the x4 compensation comparison, phase margin against load |

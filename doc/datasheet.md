@@ -7,7 +7,8 @@ is a two-stage Miller amplifier (an `nfet_01v8_lvt` pair with a
 `pfet_01v8_lvt` low-voltage cascode mirror load, a PMOS common-source second
 stage with a MIM Miller capacitor and a poly nulling resistor), biased by a
 constant-gm reference whose start-up device switches itself off, with a
-static power-down pin.
+static power-down pin. A second drive strength, `teak_buffer_x4`, holds the
+same reference across 2 to 8 pF ("The x4 drive strength" below).
 
 ```
  pd ─►┌──────────────┐ iref  ┌──────────────┐ vbn ──────────────┬───────────┐
@@ -40,7 +41,9 @@ below). Each figure is marked:
 
 Corners: tt (tt, 1.8 V, 27 C), ss_hot (ss, 1.62 V, 125 C, R and C high),
 ss_cold (ss, 1.62 V, -40 C, R and C high), ff_cold (ff, 1.98 V, -40 C, R and
-C low). The crossings are in "Crossings" below.
+C low). The crossings are in "Crossings" below. The x4 variant's figures
+are from `signoff run signoff/teak_buffer_x4.toml` in the same CI run, its
+four blocks (teak_cs_x4 in place of teak_cs) extracted in the same way.
 
 ## Pins
 
@@ -50,7 +53,7 @@ C low). The crossings are in "Crossings" below.
 | vss | supply | ground and substrate |
 | in | input | reference, 0.9 to 1.1 V, from a source of up to 1 kOhm |
 | fb | input | inverting input; tie to `out` at the load (Kelvin sense) |
-| out | output | drives the column load, 2 pF |
+| out | output | drives the column load, 2 pF (teak_buffer_x4: 2 to 8 pF) |
 | pd | input | power-down, static, active high, 0 or vdd |
 
 ## Operating conditions
@@ -60,7 +63,7 @@ C low). The crossings are in "Crossings" below.
 | supply | 1.62 to 1.98 V |
 | temperature | -40 to 125 C |
 | input | 0.9 to 1.1 V |
-| load | 2 pF |
+| load | 2 pF; teak_buffer_x4: 2 to 8 pF |
 | source resistance into `in` | up to 1 kOhm (every bench uses 1 kOhm) |
 
 ## Characteristics
@@ -300,6 +303,7 @@ follower, with the test signal in series with `fb`.
 | teak_bcas | 1502 um2 (3000) | least margin over Vdsat (`benches/headroom.sp`) | 64.6 | 73.9 | 57.9 | at least 50 mV |
 | teak_ota | 1819 um2 (4000) | A1 = v(o1) / (v(in) - v(fb)) | 42.9 | 42.5 | 43.0 | at least 36 dB |
 | teak_cs | 3078 um2 (6000) | A2 = v(out) / v(o1) | 35.1 | 34.1 | 35.0 | at least 30 dB |
+| teak_cs_x4 | 5458 um2 (12000) | A2 = v(out) / v(o1), 8 pF | 32.98 | 31.72 | 33.12 | at least 30 dB |
 
 Areas are bounding boxes.
 
@@ -317,6 +321,14 @@ Areas are bounding boxes.
   with end dummies, the mirror interdigitated with end dummies, and the
   cascodes as two mirrored islands with a dummy at each end.
 - teak_cs: the Miller capacitor is one `cap_mim_m3_1` of 38 x 38 um.
+- teak_cs_x4 (69.9 x 78.1 um): the five `vbn` gate capacitors in one row in
+  a p-tap ring at the bottom; above them, sharing that ring's side, the 48
+  load units in two rows of 24 on shared poly with `vbn`'s bar between the
+  rows and an all-`vss` dummy at each row's end; xm7's ten fingers and the
+  pull-up in an n-tap ring at the top left, Rz above them, and the 38 x 38
+  um MIM to the right. `out` runs down the left edge and `vbn` down the
+  right, so they do not run side by side; the extraction gives 22.8 fF
+  between them, mostly the units' own drain contacts beside their gates.
 
 ![teak_bref](layout_teak_bref.png)
 
@@ -325,6 +337,8 @@ Areas are bounding boxes.
 ![teak_ota](layout_teak_ota.png)
 
 ![teak_cs](layout_teak_cs.png)
+
+![teak_cs_x4](layout_teak_cs_x4.png)
 
 ## The macro
 
@@ -368,6 +382,58 @@ gaps and teak_cs's on met4; vdd joins the n-rings on met3.
 
 ![macro](layout_teak_buffer.png)
 
+## The x4 drive strength
+
+`teak_buffer_x4` shares the pins, teak_bref, teak_bcas and teak_ota with
+the base; its second stage `teak_cs_x4` runs the CS device at 288 uA
+(pfet_01v8_lvt W = 170 um, L = 1 um, gm/ID 7.5), copies it in 48 load units
+from `vbn`, holds `vbn` with five more 2 pF gate capacitors, and is Miller
+compensated with the base's Rz (2.2 kOhm) and Cc (2.9 pF). L = 1 um halves
+the CS gate's capacitance on `o1` against teak_cs's 1.5 um, which lifts the
+second pole (65.2 against 54.1 deg at ff_cold and 8 pF, schematic). Cascode
+compensation into `s4` was run against it at the same current and its
+falling step rang at about 45 MHz at 8 pF; the figures and the reason are
+in `notes/x4_compensation.md`.
+
+Figures marked as above, all four blocks extracted:
+
+| parameter | tt | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|---|
+| open-loop DC gain, 8 pF, dB | 75.39 | 71.78 | 74.11 | 75.97 | at least 66 |
+| phase margin, 2 pF, deg | 90.5 | 94.2 | 96.9 | 85.8 | at least 55 |
+| phase margin, 8 pF, deg | 74.2 | 80.0 | 82.5 | 67.0 | at least 55 |
+| unity-gain frequency, 8 pF, MHz | 13.98 | 10.75 | 12.63 | 18.57 | at least 8 |
+| 0.1% settling, 2 pF, ns | 87.0 | 120.7 | 111.7 | 60.2 | 150 (tt), 250 |
+| 0.1% settling, 8 pF, ns | 66.1 | 99.8 | 95.3 | 42.3 | 150 (tt), 250 |
+| ready after a 1 us supply ramp, 8 pF, us | 1.16 | 1.27 | 1.75 | 1.06 | at most 10 |
+| ready after power-down is released, 8 pF, us | 1.42 | 1.45 | 2.07 | 1.29 | at most 10 |
+| supply current, 8 pF, uA | 358 | | | | at most 480 |
+| input offset sigma, 30 seeds, 8 pF, mV | 1.47 | | | | at most 2.5 |
+| model settling against transistors, 8 pF, % | 0.73 | 0.62 | 0.00 | 0.82 | at most 15 |
+
+Every row that `signoff/teak_buffer_x4.limits.toml` locks was met, 13 of 13
+with the two stretch rows (input noise 22.7 nV/rtHz at 100 kHz and DC supply
+rejection 76.0 dB, worst at ss_hot, 8 pF), and the power-down current row
+of the configuration, 0.78 nA at tt. The start-up device's current after
+start-up and after wake is at most 1.6 pA (ss_hot). At 2 pF the x4 variant
+settles more slowly than the base (87.0 against 51.1 ns at tt): with its
+second pole four times higher the loop is overdamped there.
+
+Phase margin against load at ff_cold, both variants, all blocks extracted
+(`make pmload`, outside CI, `notes/load_range.md`):
+
+| load, pF | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|
+| teak_buffer, deg | 64.3 | 58.3 | 53.4 | 49.4 | 46.1 | 43.4 | 41.0 | 39.0 | 37.3 |
+| teak_buffer_x4, deg | 85.8 | 82.2 | 78.8 | 75.5 | 72.5 | 69.6 | 67.0 | 64.7 | 62.5 |
+
+![phase margin against load](pm_load.png)
+
+Choosing the variant: up to about 3 pF take `teak_buffer` (185 uA, the
+faster step into 2 pF, a drawn macro with its LEF); from 3 to 8 pF take
+`teak_buffer_x4` (358 uA). The x4 variant is not assembled as a macro: its
+blocks are drawn and extracted, the routes between them are not.
+
 ## Crossings
 
 The crossings of the ranges (fast and hot at both supplies, sf hot, sf and fs,
@@ -375,7 +441,10 @@ slow MOS with low R and C, fast MOS with high R and C) were run outside CI
 with `make crossings`, on the same netlists, all four blocks extracted.
 Every row held. The lowest gain
 was 70.99 dB (ff, 1.62 V, 125 C, in = 1.1 V) and the slowest settling 74.1 ns
-(ff, 1.98 V, -40 C, R and C high). See `notes/crossings.md`.
+(ff, 1.98 V, -40 C, R and C high). See `notes/crossings.md`. The x4 variant's loop and step at 2 and 8 pF
+were run at the same corners (`make crossings`): every locked row held;
+its lowest gain was 68.44 dB (ss_rclow_hot) and its slowest settling
+108.5 ns (ff_rchigh_cold, 2 pF).
 
 ## Sign-off
 
@@ -413,7 +482,9 @@ variants, which are not built yet.
   which runs the step bench at the stages' three corners; every other
   figure is from the four blocks extracted without the routes between
   them.
-- The variants `teak_buffer_x4` and `teak_buffer_trim` are not built yet
+- The trimmed variant `teak_buffer_trim` is not built yet
   (`signoff/pending`).
+- `teak_buffer_x4` has no macro layout or LEF: its figures are from its
+  four blocks extracted, without the routes between them.
 - The model's settling records use the parameters of the nearest measured
   level (0.9 or 1.1 V) for steps that end beyond it.

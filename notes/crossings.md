@@ -2,8 +2,9 @@
 
 The crossings of the specification's ranges are corners of
 `crossings/teak_buffer.toml`, which includes the CI configuration and adds
-seven corners. `make crossings` runs the loop, step, startup, wake and pd
-benches at each of them on the whole circuit and writes
+seven corners (`crossings/corners.toml`). `make crossings` runs the loop,
+step, startup, wake and pd benches at each of them on the whole circuit,
+and the x4 variant's loop and step (below), and writes
 `build/crossings.log`. It is not part of CI. Because the configuration
 includes `signoff/teak_buffer.toml`, all four blocks are simulated from
 their C-only extraction.
@@ -11,7 +12,10 @@ their C-only extraction.
 ## Main figures
 
 Run with the netlists and layouts committed with this note, all four
-blocks drawn. Every row held.
+blocks drawn. Every row held. These base runs came before teak_ota's `s3`
+and `s4` became ports and the benches took `dut` for the x4 variant; no
+device changed, and were not run again. The step bench at tt on the new
+benches read 51.111 ns, as before.
 
 | corner | process | vdd | temp | R, C | a0_db | ugf_mhz | pm_deg | settle_ns | startup t_ready_us (1u, 100u) | wake t_ready_us | i_su_ua, worst | pd idd_ua |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -27,6 +31,31 @@ The design target for the loop gain at the crossings is 70 dB. The lowest
 figures are 70.99 dB at ff_hot_lv and 71.24 dB at ss_rclow_hot, both at
 in = 1.1 V (74.39 and 76.26 dB at in = 0.9 V). At out = 1.1 V and 1.62 V
 the CS device has 0.52 V across it, and its output conductance sets A2 there.
+
+## The x4 variant
+
+`crossings/teak_buffer_x4.toml` includes `signoff/teak_buffer_x4.toml` and
+the same seven corners (`crossings/corners.toml`); `make crossings` runs its
+loop and step benches at 2 and 8 pF at each corner, all four blocks
+(teak_cs_x4 among them) from their C-only extraction. Run with the
+netlists and layouts committed with this note. Every locked row held.
+
+| corner | a0_db | ugf_mhz 2 / 8 pF | pm_deg 2 / 8 pF | settle_ns 2 / 8 pF |
+|---|---|---|---|---|
+| ss_rclow_hot | 68.44 | 16.50 / 15.50 | 85.6 / 68.8 | 69.0 / 44.5 |
+| ff_rchigh_cold | 76.30 | 13.38 / 12.70 | 95.3 / 79.8 | 108.5 / 89.9 |
+| ff_hot_lv | 68.79 | 12.86 / 12.17 | 87.8 / 71.7 | 92.4 / 64.2 |
+| ff_hot_hv | 73.57 | 13.34 / 12.57 | 88.5 / 72.1 | 90.9 / 64.1 |
+| sf_hot_hv | 76.42 | 13.86 / 13.18 | 91.6 / 75.9 | 93.8 / 73.4 |
+| sf_tt | 75.37 | 14.96 / 14.17 | 92.3 / 76.5 | 89.2 / 70.5 |
+| fs_tt | 74.63 | 14.56 / 13.68 | 87.9 / 71.1 | 83.7 / 59.5 |
+
+A0 does not depend on the load. The loop gain at ss_rclow_hot (68.44 dB)
+and ff_hot_lv (68.79 dB) is under the base's 70 dB crossing target, though
+over the locked 66 dB: the x4 CS device's L = 1 um (gm/gds 64 at tt,
+against 114 at L = 1.5 um) lowers A2 where its Vsd is least, out = 1.1 V
+at 1.62 V. The worst settling, 108.5 ns at ff_rchigh_cold into 2 pF, is
+under the 250 ns limit and the 150 ns x4 target.
 
 ## Headroom
 
