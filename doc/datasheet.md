@@ -452,20 +452,27 @@ its lowest gain was 68.44 dB (ss_rclow_hot) and its slowest settling
 datasheet (signoff 1.6c), as `make test` runs it. Its last lines:
 
 ```
+SIGNOFF PASS teak_bcas: 5 passed; not applicable: lef, rebuilt, goals, faults
+SIGNOFF PASS teak_bref: 5 passed; not applicable: lef, rebuilt, goals, faults
 SIGNOFF PASS teak_buffer: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 SIGNOFF PASS teak_buffer_macro: 6 passed; not applicable: rebuilt, goals, faults
-SIGNOFF PASS teak_bref: 5 passed; not applicable: lef, rebuilt, goals, faults
-SIGNOFF PASS teak_bcas: 5 passed; not applicable: lef, rebuilt, goals, faults
-SIGNOFF PASS teak_ota: 6 passed; not applicable: lef, rebuilt, goals
+SIGNOFF PASS teak_buffer_x4: 2 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults
 SIGNOFF PASS teak_cs: 5 passed; not applicable: lef, rebuilt, goals, faults
+SIGNOFF PASS teak_cs_x4: 5 passed; not applicable: lef, rebuilt, goals, faults
+SIGNOFF PASS teak_ota: 6 passed; not applicable: lef, rebuilt, goals
 ```
+
+`.ci/run` on a clean clone with an empty HOME ran all eight in 5 min 35 s
+on this machine's 8 cores.
 
 In the run of `signoff/teak_buffer.toml`, 14 of 14 rows were met (the two
 stretch rows among them) and the three planted faults were caught.
 teak_ota's configuration also catches its own planted layout fault,
 pair_drains_swapped, by LVS. `signoff run --release`, which allows nothing
-open, was not run on this revision: `signoff/pending` lists the two
-variants, which are not built yet.
+open, was not run on this revision: `signoff/pending` lists the trimmed
+variant, which is not built yet. In the run of
+`signoff/teak_buffer_x4.toml`, 13 of 13 locked rows and the configuration's
+power-down row were met; it lists no planted fault of its own.
 
 ## Not covered
 
