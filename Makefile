@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim plots tables layout pytest signoff test crossings pmload headroom pdleak offset300 records clean
+.PHONY: sim plots tables layout rtl pytest signoff test crossings pmload trimruns headroom pdleak offset300 records clean
 
 # follower step at typical, with its plot
 sim: layout
@@ -51,6 +51,11 @@ layout:
 		$(PYTHON) $$script build/gds/$$(basename $$script .py).gds || exit 1; \
 	done
 
+# the calibration logic compiled for Icarus: d_cosim loads it in the trim benches
+rtl:
+	@mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/teak_sar.vvp rtl/teak_sar.sv
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
@@ -63,7 +68,7 @@ signoff:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: tables layout pytest signoff
+test: tables layout rtl pytest signoff
 
 # crossings outside CI, the base's benches and the x4 variant's loop and step at 2
 # and 8 pF; results go into notes/crossings.md by hand
@@ -89,6 +94,19 @@ pmload:
 		signoff sim $$config loop --corner ff_cold --at cload=$(LOADS) || status=1; \
 	done > build/pmload.log 2>&1; grep -h "^==\|^loop" build/pmload.log; \
 	[ $$status -eq 0 ] && $(PYTHON) tools/plots.py pmload build/pmload.log doc/pm_load.png
+
+# the trimmed variant's block runs and its start-up with the clock held low,
+# outside CI; results go into notes/teak_trim.md, notes/teak_cal.md and
+# notes/trim.md by hand
+trimruns: rtl
+	@status=0; for corner in tt ss_hot ss_cold ff_cold tt_cold tt_hot; do \
+		signoff sim blockruns/teak_trim.toml trimstep --corner $$corner --schematic --samples 0 --out build/trim/$$corner || status=1; \
+	done; \
+	signoff sim blockruns/teak_cal.toml calmux --corner tt,ss_cold,ss_hot,ff_cold,ff_hot_hv --out build/cal/mux -j 2 || status=1; \
+	signoff sim blockruns/teak_cal.toml callatch --corner tt,ss_hot,ss_cold,ff_cold --out build/cal/latch -j 2 || status=1; \
+	signoff sim blockruns/teak_cal.toml calos --corner tt --samples 30 --out build/cal/os -j 2 || status=1; \
+	signoff sim signoff/teak_buffer_trim.toml trim_noclk --corner tt --out build/trim/noclk || status=1; \
+	exit $$status
 
 # least margin over Vdsat, schematic, outside CI; results go into notes/crossings.md by hand
 HEADROOM := tt ss_hot ss_cold ff_cold ss_rclow_hot ff_hot_lv

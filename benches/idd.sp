@@ -1,17 +1,23 @@
 * idd bench: supply current of the follower, from a transient
 
 * the device under test, dut: teak_buffer, or the top that the configuration
-* includes ahead of the deck; both tops and the leaf blocks, of which the
-* configuration replaces those it lists
+* includes ahead of the deck; the three tops, the logic's view and the leaf
+* blocks, of which the configuration replaces those it lists
 .include top/teak_buffer.spice
 .include top/teak_buffer_x4.spice
+.include top/teak_buffer_trim.spice
 .include ../netlist/teak_buffer.spice
 .include ../netlist/teak_buffer_x4.spice
+.include ../netlist/teak_buffer_trim.spice
+.include ../netlist/teak_buffer_trim_analog.spice
+.include ../netlist/teak_sar.spice
 .include ../netlist/teak_bref.spice
 .include ../netlist/teak_bcas.spice
 .include ../netlist/teak_ota.spice
 .include ../netlist/teak_cs.spice
 .include ../netlist/teak_cs_x4.spice
+.include ../netlist/teak_trim.spice
+.include ../netlist/teak_cal.spice
 
 * column load, 2 pF unless a row sets it
 .param cload=2p

@@ -20,10 +20,10 @@ outside CI, with the same netlists.
 
 A fourth review (V1 to V5) read the plan of the two variants and of the
 drawn bias blocks. V4 concerns the drawn reference and is covered by the CI
-run; V1, V2, V3 and V5 concern teak_buffer_trim, whose parts (the
-calibration logic, the trim DAC and the input switches) are not built yet,
-so no test or run covers them: their fixes are the plan's, and each is
-listed under ``teak_buffer_trim`` in ``signoff/pending``.
+run; V1, V2, V3 and V5 concern teak_buffer_trim, whose calibration
+logic, trim DAC and input switches are now built on the schematic and run
+on transistors in ``signoff/teak_buffer_trim.toml`` (teak_trim and teak_cal
+not drawn yet, ``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -138,17 +138,17 @@ listed under ``teak_buffer_trim`` in ``signoff/pending``.
      - teak_buffer_trim, tt, 5 us a bit, offset +0.5 mV: the open-loop amplifier used as a comparator stays on the rail of its last decision, so a small residual of the other sign takes about 49 us to cross the inverter's trip; the code ends 0.40 mV off
      - high
      - (plan) every bit cycle starts in follower mode, integrates for a fixed time with ``inn`` on ``in``, and a clocked latch compares ``out`` with ``in``; its output is registered before use
-     - none yet: the calibration logic, its logic bench and the trim rows do not exist (``teak_buffer_trim`` in ``signoff/pending``)
+     - ``rtl/teak_sar.sv`` runs that cycle (two clocks follow, four integrate, one decide; the last two integrate clocks at the trial code less one, so the search ends on the code of least residual); its Icarus bench (``benches/logic.sh``, rows logic_failures and logic_reset, 0 and 0) models the integrator with its rails and memory and a latch with an offset and a decision time, offsets from -7 to +7 mV in 0.05 mV steps; CI run of ``signoff/teak_buffer_trim.toml``: trim_offset 0.114 mV worst of 30 calibrations on transistors at tt, trim_offset_corners 0.151 mV worst over the corners; the seed near +0.5 mV (sample 16, +0.579 mV untrimmed) ends at -0.081 mV (``notes/trim.md``)
    * - V2
      - teak_buffer_trim: a trim step copied from ``vbn`` goes as the tail current over gm1, 0.152 to 0.247 mV over the corners, so the range misses +-5.5 mV cold and a part calibrated at -40 C is 1.9 mV off at 125 C
      - high
      - (plan) a trim step flat in volts over temperature, range at least +-5.5 mV at every corner, a locked row on the drift
-     - none yet: the trim DAC and the rows trim_offset_corners and trim_drift are not built (``teak_buffer_trim`` in ``signoff/pending``)
+     - ``netlist/teak_trim.spice``: an auxiliary pair, a one-seventh replica of the input pair, driven by taps of one resistor ladder; block runs (``notes/teak_trim.md``): LSB 0.215 mV at tt, 0.188 to 0.235 mV over the CI corners, 3.5% from -40 to 125 C at tt 1.8 V, range at least +-5.84 mV at every corner, monotonic; CI run: trim_drift 0.062 mV worst of five samples (calibrated at 27 C, read at -40 and 125 C), trim_offset_corners met at every corner
    * - V3
      - teak_buffer_trim: the logic ignores power-down and resets only on a clock edge; ``cal`` with ``pd`` high ends at code 0 or 63 with ``done`` high, and with no clock after a ramp ``en`` can hold ``out`` at a rail
      - high
      - (plan) ``pdb`` into the logic; ``rst_n`` low or ``pd`` high clears ``en`` and ``done`` and sets the mid code without a clock
-     - none yet: the logic and its bench cases for ``pd`` and ``rst_n`` with the clock stopped are not built (``teak_buffer_trim`` in ``signoff/pending``)
+     - ``rtl/teak_sar.sv`` clears to the safe state asynchronously on ``rst_n`` low or ``pdb`` low; teak_cal holds ``inn`` on ``fb`` whenever ``en`` or ``pdb`` is low; the logic bench drops ``pdb`` and ``rst_n`` in every state with the clock running and stopped (704 cases) and reads every output in reset with no clock edge (rows logic_failures and logic_reset, 0 and 0 in the CI run); ``benches/trim_noclk.sp`` (``make trimruns``, outside CI): with ``clk`` held low and ``rst_n`` on the supply the trimmed buffer came up as a follower 0.54 us after the ramp, ``en`` and ``done`` never high, code 100000 (``notes/trim.md``)
    * - V4
      - drawing teak_bref renumbers its devices, so the startup and wake benches, which read the start-up device's and xmn1's current by name, lose startup_device_off, wake_device_off and wake_ready, and the start-up faults no longer reach the simulated netlist
      - high
@@ -158,4 +158,4 @@ listed under ``teak_buffer_trim`` in ``signoff/pending``.
      - teak_buffer_trim, ss_cold, in = 0.9 V: standard-Vt transmission gates on ``inn`` do not conduct (PMOS Vsg 0.9 V against a threshold near 1.3 V); about 20 kOhm against the pair's 0.3 pF spends the loop's margin
      - high
      - (plan) lvt gates sized for at most 1 kOhm from 0.9 to 1.1 V at ss_cold; open-gate leakage at ff 125 C at most 30 nA
-     - none yet: the input switches and the trim buffer's loop rows are not built (``teak_buffer_trim`` in ``signoff/pending``)
+     - ``netlist/teak_cal.spice``: each gate two lvt PMOS W=80 L=0.5 in series, their middle clamped while open, beside an lvt NMOS W=40; block runs (``notes/teak_cal.md``): 836 Ohm worst at ss_cold from 0.9 to 1.1 V, at most 6 nA into ``in`` at ff 1.98 V 125 C; CI run of ``signoff/teak_buffer_trim.toml``, loop rows with the fb gate in the loop: phase margin 57.8 deg at ff_cold, gain and UGF met at every corner (teak_cal as a schematic)

@@ -27,8 +27,30 @@ MC_SLOPE = {  # kit's threshold mismatch slopes, V um, read from models_global.s
     "pfet_01v8_lvt": "sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt",
 }
 STEP_FIGURES = ["settle_ns"]
-# each top and its second stage; the bias blocks and the first stage are shared
-TOPS = {"teak_buffer": "teak_cs", "teak_buffer_x4": "teak_cs_x4"}
+# each top and its second stage; the bias blocks and teak_ota are shared
+TOPS = {"teak_buffer": "teak_cs", "teak_buffer_x4": "teak_cs_x4", "teak_buffer_trim": "teak_cs"}
+# each top's first stage as the block decks measure it (teak_ota on its own
+# supply vdd_o, for its tail current): the trimmed top's also holds teak_trim
+# on s3 and s4 at the mid code and teak_cal's mux with inn on fb, as the
+# logic's reset state leaves them, so the block runs see their loading
+OTA = "xota vdd_o vss inp {inn} o1 s3 s4 vbn vbpc teak_ota"
+FIRST = {
+    "teak_buffer": [OTA.format(inn="inn")],
+    "teak_buffer_x4": [OTA.format(inn="inn")],
+    "teak_buffer_trim": [
+        OTA.format(inn="inn_ota"),
+        "xtrim vdd vss pdb vbn t0 t1 t2 t3 t4 t5 s3 s4 teak_trim",
+        "xcal vdd vss pdb en latch inp inn inn_ota inn cmp teak_cal",
+        "ven en vss 0", "vlatch latch vss 0", *[f"vt{k} t{k} vss 0" for k in range(5)], "vt5 t5 vss {vdd}",
+    ],
+}
+# the trimmed top in the transistor step: its transistors with the logic lines
+# held as the logic's reset state drives them (en and latch low, the mid code),
+# as benches/top/teak_buffer_trim.spice holds them; the block runs leave
+# teak_trim and teak_cal out
+LOGIC = {"teak_buffer_trim": ("teak_buffer_trim_analog", "pdb en latch t0 t1 t2 t3 t4 t5 cmp",
+                              ["ven en 0 0", "vlatch latch 0 0", *[f"vt{k} t{k} 0 0" for k in range(5)],
+                               "vt5 t5 0 {vdd}"])}
 DEFAULT_LOAD = "2p"   # the benches' .param cload
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 STEP_LOAD = ".param cload=2p"
@@ -49,6 +71,14 @@ def environment() -> tuple[Path, Path, Path]:
             raise BenchError(f"missing {path}")
     folder.mkdir(parents=True, exist_ok=True)
     return header, netlist, folder
+
+
+def wrappers(top: str) -> list[str]:
+    """The first_stage and second_stage subcircuits that the block decks instantiate."""
+    return ["* the variant's stages, as the block decks instantiate them",
+            ".subckt first_stage vdd_o vdd vss inp inn o1 vbn vbpc pdb", *FIRST[top], ".ends first_stage",
+            ".subckt second_stage vdd vss pdb o1 out vbn", f"xstage vdd vss pdb o1 out vbn {TOPS[top]}",
+            ".ends second_stage"]
 
 
 def spice_value(text: str) -> float:
@@ -90,7 +120,7 @@ def kit_slope(name: str) -> float:
     return float(match.group(1))
 
 
-def block_ac(header: Path, netlist: Path, folder: Path, stage: str, cl: float, vin: float) -> extract.Level:
+def block_ac(header: Path, netlist: Path, folder: Path, stage: list[str], cl: float, vin: float) -> extract.Level:
     work = folder / f"ac_{vin:.1f}"
     body = (spice.DECKS / "blocks_ac.sp").read_text()
     outputs = [f"y_{name}.txt" for name in extract.SOURCES.values()]
@@ -109,7 +139,7 @@ def read_level(work: Path, cl: float) -> extract.Level:
     return extract.level(freq, y, op, cl)
 
 
-def block_dc(header: Path, netlist: Path, folder: Path, stage: str, p: extract.Level) -> tuple[extract.Curve, extract.Curve]:
+def block_dc(header: Path, netlist: Path, folder: Path, stage: list[str], p: extract.Level) -> tuple[extract.Curve, extract.Curve]:
     work = folder / f"dc_{p.vin:.1f}"
     body = (spice.DECKS / "blocks_dc.sp").read_text()
     params = {"vin": p.vin, "vout": p.vout, "vo1": p.vo1, "cload": p.cl}
@@ -126,7 +156,7 @@ def read_curves(work: Path, p: extract.Level) -> tuple[extract.Curve, extract.Cu
     return pair, cs
 
 
-def block_noise(header: Path, netlist: Path, folder: Path, stage: str, cl: float) -> tuple[np.ndarray, ...]:
+def block_noise(header: Path, netlist: Path, folder: Path, stage: list[str], cl: float) -> tuple[np.ndarray, ...]:
     work = folder / "noise"
     body = (spice.DECKS / "blocks_noise.sp").read_text()
     outputs = ["noise_ota.txt", "noise_cs.txt", "noise_bias.txt"]
@@ -140,7 +170,7 @@ def block_noise(header: Path, netlist: Path, folder: Path, stage: str, cl: float
     return freq, tables[0][:, 1], tables[1][:, 1], tables[2][:, 1]
 
 
-def mirror(header: Path, netlist: Path, folder: Path, stage: str, size: dict[str, float], it: float) -> float:
+def mirror(header: Path, netlist: Path, folder: Path, stage: list[str], size: dict[str, float], it: float) -> float:
     """gm of one mirror device of this size at drain current it / 2."""
     work = folder / "mirror"
     params = {"w3": size["w"], "l3": size["l"], "nf3": size["nf"]}
@@ -158,8 +188,9 @@ def step_deck(text: str, header: Path, netlist: Path, top: str, cl: float) -> st
     duts = [k for k, line in enumerate(lines) if line.startswith("xdut ") and line.endswith(" dut")]
     if not includes or len(duts) != 1 or text.count(STEP_LOAD) != 1:
         raise BenchError(f"benches/step.sp no longer includes the tops, holds one xdut and sets {STEP_LOAD} as expected")
-    lines[duts[0]] = lines[duts[0]][: -len("dut")] + top
-    ours = [f".include {header}", f".include {netlist}", f".include {ROOT / 'netlist' / (top + '.spice')}"]
+    cell, pins, sources = LOGIC.get(top, (top, "", []))
+    lines[duts[0]] = "\n".join([lines[duts[0]][: -len("dut")] + " ".join(filter(None, [pins, cell])), *sources])
+    ours = [f".include {header}", f".include {netlist}", f".include {ROOT / 'netlist' / (cell + '.spice')}"]
     kept = [line for k, line in enumerate(lines) if k not in includes]
     kept[includes[0]:includes[0]] = ours
     return "\n".join(kept).replace(STEP_LOAD, f".param cload={cl:.6g}") + "\n"
@@ -186,7 +217,7 @@ def main(argv: list[str]) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m model.bench")
     parser.add_argument("--top", choices=sorted(TOPS), default="teak_buffer")
     top = parser.parse_args(argv).top
-    stage = TOPS[top]
+    stage = wrappers(top)
     header, netlist, folder = environment()
     cl = column_load()
     levels = {vin: block_ac(header, netlist, folder, stage, cl, vin) for vin in LEVELS}

@@ -13,18 +13,21 @@ DECKS = Path(__file__).resolve().parent / "decks"
 SPICE_INIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset num_threads=1\n"
 PRINTED = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)\s*$")
 TIMEOUT_S = 900
+# an operating point that ngspice reaches by true gmin stepping once dynamic
+# gmin stepping gives up is a converged one (the trimmed first stage's latch
+# needs it at some corners); any other warning still fails the run
+GMIN_RECOVERED = re.compile(
+    r"^Warning: Dynamic gmin stepping failed\n(Note: Starting true gmin stepping\nNote: True gmin stepping completed)$",
+    re.MULTILINE,
+)
 
 __all__ = ["SpiceError", "run", "printed", "table", "deck", "DECKS"]
 
 
-def deck(title: str, header: Path, netlist: Path, stage: str, params: dict[str, float], body: str) -> str:
-    """A plain deck: title, the corner's header, the cells, second_stage as the
-    named second-stage cell, the operating point and load, the body."""
-    lines = [f"* {title}", f".include {header}", f".include {netlist}",
-             "* the second stage that the decks instantiate",
-             ".subckt second_stage vdd vss pdb o1 out vbn",
-             f"xstage vdd vss pdb o1 out vbn {stage}",
-             ".ends second_stage"]
+def deck(title: str, header: Path, netlist: Path, wrappers: list[str], params: dict[str, float], body: str) -> str:
+    """A plain deck: title, the corner's header, the cells, the wrapper lines
+    that name the variant's stages, the operating point and load, the body."""
+    lines = [f"* {title}", f".include {header}", f".include {netlist}", *wrappers]
     if params:
         lines.append(".param " + " ".join(f"{name}={value:.9g}" for name, value in params.items()))
     return "\n".join(lines) + "\n" + body
@@ -47,13 +50,19 @@ def run(text: str, folder: Path, name: str, outputs: list[str]) -> str:
         raise SpiceError(f"{name}: ngspice ran over {TIMEOUT_S} s") from None
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    check_log(log, name)
+    check_log(recovered(log), name)
     if result.returncode != 0:
         raise SpiceError(f"{name}: ngspice exited {result.returncode}; see {folder / name}.log")
     missing = [output for output in outputs if not (folder / output).is_file()]
     if missing:
         raise SpiceError(f"{name}: ngspice wrote no {', '.join(missing)}")
     return log
+
+
+def recovered(log: str) -> str:
+    """The log with each dynamic gmin stepping failure that true gmin stepping
+    then completed turned into a note, for check_log."""
+    return GMIN_RECOVERED.sub(r"Note: dynamic gmin stepping gave up\n\1", log)
 
 
 def printed(log: str, names: list[str], source: str) -> dict[str, float]:

@@ -2,7 +2,8 @@
 * 1 MH inductors (open in AC) and each port driven through 1 F (a short in AC)
 * from its own source, so that one AC run per source gives one column of the
 * blocks' admittance matrix. The model bench puts the corner's header, the
-* cells and ".param vin=..." in front of this file.
+* cells, first_stage and second_stage (the variant's stages) and ".param
+* vin=... cload=..." in front of this file.
 
 * supplies: the first stage has its own, for its tail current
 vdd vdd 0 {vdd}
@@ -15,7 +16,7 @@ v_inp in 0 dc {vin} ac 0
 * the blocks, each port on a node of its own
 xref vdd 0 pd pdb iref teak_bref
 xbcas vdd 0 pd pdb iref vbn_b vbpc teak_bcas
-xota vdd_o 0 in fb_o o1_o s3 s4 vbn_o vbpc teak_ota
+xota vdd_o vdd 0 in fb_o o1_o vbn_o vbpc pdb first_stage
 xcs vdd 0 pdb o1_c out_c vbn_c second_stage
 cload out 0 {cload}
 

@@ -1,8 +1,9 @@
 * large-signal block currents at nets: the first stage's current into o1 held
 * at its operating voltage against the differential input, and the second
 * stage's current into out held at its operating voltage against o1. The
-* model bench puts the corner's header, the cells and ".param vin=... vout=...
-* vo1=..." (from the operating point of blocks_ac.sp) in front of this file.
+* model bench puts the corner's header, the cells, first_stage and
+* second_stage (the variant's stages) and ".param vin=... vout=... vo1=...
+* cload=..." (from the operating point of blocks_ac.sp) in front of this file.
 
 vdd vdd 0 {vdd}
 vpd pd 0 0
@@ -12,7 +13,7 @@ xref vdd 0 pd pdb iref teak_bref
 xbcas vdd 0 pd pdb iref vbn vbpc teak_bcas
 
 * first stage: inn and o1 held, inp swept
-xota vdd 0 inp inn o1h s3 s4 vbn vbpc teak_ota
+xota vdd vdd 0 inp inn o1h vbn vbpc pdb first_stage
 v_inp inp 0 {vin}
 v_inn inn 0 {vout}
 v_o1h o1h 0 {vo1}

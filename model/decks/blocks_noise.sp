@@ -3,7 +3,8 @@
 * into o1 across a noiseless 1 Ohm, over its transconductance from inp, with
 * vbpc and iref noise as they reach it), the second stage's noise current into
 * out, and the bias block's noise current into vbn. The model bench puts the
-* corner's header, the cells and ".param vin=..." in front of this file.
+* corner's header, the cells, first_stage and second_stage (the variant's
+* stages) and ".param vin=... cload=..." in front of this file.
 
 vdd vdd 0 {vdd} ac 0
 vpd pd 0 0
@@ -11,7 +12,7 @@ v_inp in 0 dc {vin} ac 1
 
 xref vdd 0 pd pdb iref teak_bref
 xbcas vdd 0 pd pdb iref vbn_b vbpc teak_bcas
-xota vdd 0 in fb_o o1_o s3 s4 vbn_o vbpc teak_ota
+xota vdd vdd 0 in fb_o o1_o vbn_o vbpc pdb first_stage
 xcs vdd 0 pdb o1_c out_c vbn_c second_stage
 cload out 0 {cload}
 

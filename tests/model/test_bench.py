@@ -30,11 +30,12 @@ def test_column_load_from_the_row_else_the_default(monkeypatch):
 
 
 def test_each_top_names_its_own_second_stage():
-    assert bench.TOPS == {"teak_buffer": "teak_cs", "teak_buffer_x4": "teak_cs_x4"}
+    assert bench.TOPS == {"teak_buffer": "teak_cs", "teak_buffer_x4": "teak_cs_x4", "teak_buffer_trim": "teak_cs"}
     for top, stage in bench.TOPS.items():
-        assert (bench.ROOT / "netlist" / f"{top}.spice").is_file()
-        assert f" {stage}\n" in (bench.ROOT / "netlist" / f"{top}.spice").read_text()
-        assert f"xtop vdd vss in fb out pd {top}\n" in (bench.ROOT / "benches/top" / f"{top}.spice").read_text()
+        cell, pins, _ = bench.LOGIC.get(top, (top, "", []))
+        assert f" {stage}\n" in (bench.ROOT / "netlist" / f"{cell}.spice").read_text()
+        wrapper = (bench.ROOT / "benches/top" / f"{top}.spice").read_text()
+        assert f"xtop vdd vss in fb out pd {pins + ' ' if pins else ''}{cell}\n" in wrapper
 
 
 def test_step_deck_takes_the_top_and_the_load(tmp_path):
@@ -61,3 +62,12 @@ def test_a_larger_load_slows_the_model_loop():
         ugf = level.gm1 / level.cc
         assert m.pm_deg == pytest.approx(90 - np.degrees(np.arctan(ugf / p2)), abs=3)
     assert m_small.pm_deg - m_large.pm_deg > 10
+
+
+def test_step_deck_holds_the_trimmed_top_in_reset(tmp_path):
+    text = (bench.ROOT / "benches/step.sp").read_text()
+    deck = bench.step_deck(text, tmp_path / "h.spice", tmp_path / "c.spice", "teak_buffer_trim", 2e-12)
+    assert ("xdut vdd 0 in out out pd pdb en latch t0 t1 t2 t3 t4 t5 cmp teak_buffer_trim_analog\n"
+            "ven en 0 0\nvlatch latch 0 0\nvt0 t0 0 0\n") in deck
+    assert "vt4 t4 0 0\nvt5 t5 0 {vdd}\n" in deck
+    assert f".include {bench.ROOT / 'netlist/teak_buffer_trim_analog.spice'}" in deck

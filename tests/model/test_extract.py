@@ -90,3 +90,17 @@ def test_a_deck_that_writes_nothing_or_errs_fails(tmp_path):
     broken = "* unknown model\nv1 a 0 1\nm1 a a 0 0 nomodel w=1u l=1u\n.control\nop\nwrdata y.txt v(a)\n.endc\n.end\n"
     with pytest.raises(SpiceError):
         spice.run(broken, tmp_path, "broken", ["y.txt"])
+
+
+def test_only_a_gmin_step_that_true_gmin_stepping_recovers_passes():
+    good = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+            "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n")
+    assert "Warning" not in spice.recovered(good)
+    spice.check_log(spice.recovered(good), "good")
+    for bad in ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n",
+                "Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\n",
+                "Warning: Dynamic gmin stepping failed\n"):
+        assert "Warning: Dynamic gmin stepping failed" in spice.recovered(bad)
+        with pytest.raises(SpiceError):
+            spice.check_log(spice.recovered(bad), "bad")

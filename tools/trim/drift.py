@@ -1,0 +1,166 @@
+"""Drift command bench: python3 -m tools.trim.drift
+
+Calibrates the trimmed buffer at the corner's temperature (27 C at tt) with
+benches/trim.sp, reads the code that the logic found, then holds that code
+in a second run of the same sample, the logic's view replaced by static
+lines, and reads the follower's offset at -40, 27 and 125 C. The second run
+has the same analog netlist in the same order under the same header, so it
+draws the same mismatch; its offset at 27 C must agree with the first run's
+residual within AGREE_MV, or the bench fails.
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+from model import spice
+from model.spice import SpiceError
+
+ROOT = Path(__file__).resolve().parents[2]
+TRIM_DECK = ROOT / "benches/trim.sp"
+TOPS = [ROOT / "netlist/teak_buffer_trim.spice", ROOT / "netlist/teak_buffer_trim_analog.spice"]
+LOGIC_VIEW = ROOT / "netlist/teak_sar.spice"
+BITS = 6
+HOLD_TEMPS = (-40, 27, 125)
+AGREE_MV = 0.02
+CODE_LINE = ".control\nsave v(out) v(in) v(done) i(vdd)"
+
+
+class BenchError(RuntimeError):
+    """The bench cannot produce a figure."""
+
+
+def environment() -> tuple[Path, Path, Path]:
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not set: {', '.join(missing)}")
+    header, netlist, folder = (Path(os.environ[name]).resolve() for name in names)
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"missing {path}")
+    folder.mkdir(parents=True, exist_ok=True)
+    return header, netlist, folder
+
+
+def logic_view(folder: Path) -> Path:
+    """netlist/teak_sar.spice with $ROOT made this project's path, in folder."""
+    text = LOGIC_VIEW.read_text()
+    if "$ROOT/" not in text:
+        raise BenchError(f"{LOGIC_VIEW} no longer names the compiled logic under $ROOT")
+    vvp = ROOT / "build/rtl/teak_sar.vvp"
+    if not vvp.is_file():
+        raise BenchError(f"missing {vvp}: make rtl")
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "teak_sar.spice"
+    path.write_text(text.replace("$ROOT/", f"{ROOT}/"))
+    return path
+
+
+def own_includes(text: str, header: Path, netlist: Path, logic: Path) -> str:
+    """The deck with its own .include lines replaced by the header, the cells,
+    the tops and the logic's view, in that place."""
+    lines = text.splitlines()
+    includes = [k for k, line in enumerate(lines) if line.lower().startswith(".include")]
+    if not includes:
+        raise BenchError("the trim deck includes nothing")
+    ours = [f".include {header}", f".include {netlist}", *[f".include {top}" for top in TOPS], f".include {logic}"]
+    kept = [line for k, line in enumerate(lines) if k not in includes]
+    kept[includes[0]:includes[0]] = ours
+    return "\n".join(kept) + "\n"
+
+
+def calibrate_deck(text: str, header: Path, netlist: Path, logic: Path) -> str:
+    """benches/trim.sp on this sample, also saving and printing the code's lines at the end."""
+    if text.count(CODE_LINE) != 1:
+        raise BenchError("benches/trim.sp no longer starts its control block as expected")
+    text = text.replace(CODE_LINE, CODE_LINE + " " + " ".join(f"v(xdut.t{k})" for k in range(BITS)))
+    reads = "\n".join(f"meas tran t{k}_v avg v(xdut.t{k}) from=55u to=56u" for k in range(BITS))
+    prints = "print " + " ".join(f"t{k}_v" for k in range(BITS))
+    deck = text.replace("tran 10n 56u 0 20n\n", f"tran 10n 56u 0 20n\n{reads}\n{prints}\n", 1)
+    if deck == text:
+        raise BenchError("benches/trim.sp no longer runs tran 10n 56u 0 20n")
+    return own_includes(deck, header, netlist, logic)
+
+
+def code_from(levels: dict[str, float], vdd: float) -> int:
+    """The code from the six lines' levels, t0 the LSB; each must sit near 0 or vdd."""
+    code = 0
+    for k in range(BITS):
+        name = f"t{k}_v"
+        if name not in levels:
+            raise BenchError(f"no level for {name}")
+        level = levels[name] / vdd
+        if 0.1 < level < 0.9:
+            raise BenchError(f"{name} = {levels[name]:g} V is neither 0 nor vdd")
+        code |= (level >= 0.9) << k
+    return code
+
+
+def hold_deck(header: Path, netlist: Path, code: int) -> str:
+    """The same follower with the code held: the logic's view replaced by static lines."""
+    if not 0 <= code < 2 ** BITS:
+        raise BenchError(f"code {code} is not a {BITS}-bit code")
+    bits = [(code >> k) & 1 for k in range(BITS)]
+    lines = [
+        f"* drift: code {code} held, the follower read at {', '.join(str(t) for t in HOLD_TEMPS)} C",
+        f".include {header}", f".include {netlist}", *[f".include {top}" for top in TOPS],
+        "* the logic held: en and latch low, done high, the code on t0 .. t5",
+        ".subckt teak_sar clk rst_n pdb cal cmp en latch t0 t1 t2 t3 t4 t5 done",
+        "ven en 0 0", "vlatch latch 0 0", "vdone done 0 {vdd}",
+        *[f"vt{k} t{k} 0 {{{bit}*vdd}}" for k, bit in enumerate(bits)],
+        ".ends teak_sar",
+        "vdd vdd 0 {vdd}", "vpd pd 0 0", "vsrc src 0 1.0", "rsrc src in 1k",
+        "vclk clk_src 0 0", "rclk clk_src clk 1k", "cclk clk 0 50f",
+        "vrst rst_n 0 {vdd}", "vcal cal 0 0",
+        "xdut vdd 0 in out out pd clk rst_n cal done teak_buffer_trim",
+        "cload out 0 2p",
+        ".option reltol=1e-5 method=gear",
+        ".control",
+    ]
+    for temp in HOLD_TEMPS:
+        tag = f"m{-temp}" if temp < 0 else f"{temp}"
+        lines += [f"option temp={temp}", "op", f"let vos_{tag}_mv = 1000*(v(out) - v(in))", f"print vos_{tag}_mv"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def worst(values: dict[str, float]) -> float:
+    """The largest magnitude of the given offsets."""
+    if not values:
+        raise BenchError("no offsets to judge")
+    return max(abs(value) for value in values.values())
+
+
+def main() -> int:
+    header, netlist, folder = environment()
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise BenchError("SIGNOFF_VDD is not set to a number") from None
+    names = [f"t{k}_v" for k in range(BITS)]
+    deck = calibrate_deck(TRIM_DECK.read_text(), header, netlist, logic_view(folder / "calibrate"))
+    log = spice.run(deck, folder / "calibrate", "trim", [])
+    found = spice.printed(log, names + ["vos_mv"], "calibrate/trim.log")
+    code = code_from(found, vdd)
+    tags = [f"m{-t}" if t < 0 else f"{t}" for t in HOLD_TEMPS]
+    held = spice.printed(spice.run(hold_deck(header, netlist, code), folder / "hold", "hold", []),
+                         [f"vos_{tag}_mv" for tag in tags], "hold/hold.log")
+    if abs(held["vos_27_mv"] - found["vos_mv"]) > AGREE_MV:
+        raise BenchError(f"the held code reads {held['vos_27_mv']:.4f} mV at 27 C against the calibration's "
+                         f"{found['vos_mv']:.4f} mV: not the same sample")
+    ends = {key: value for key, value in held.items() if key != "vos_27_mv"}
+    print(f"code = {code}")
+    for key, value in held.items():
+        print(f"{key} = {value:.6g}")
+    print(f"vos_abs_mv = {worst(ends):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SpiceError, BenchError) as error:
+        print(f"drift bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -5,7 +5,9 @@ image sensor, on SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 125 C). It copies a
 1.0 V reference from the bench onto a 2 pF column load and settles a 200 mV
 step to 0.1% in about 51 ns at typical. A second drive strength,
 `teak_buffer_x4`, holds the same reference across 2 to 8 pF for column
-arrays up to four times as large ("The x4 drive strength" below). A Python
+arrays up to four times as large ("The x4 drive strength" below), and a
+trimmed variant, `teak_buffer_trim`, calibrates its own offset at power-up
+to 0.15 mV or less ("The trimmed variant" below). A Python
 model, with parameters measured at nets in block runs, agrees with the
 transistors' settling to within 3% at every corner, for both.
 
@@ -181,25 +183,110 @@ variants with their blocks extracted (`make pmload`, outside CI;
 - Both have the same pins, bias, input range and offset; the x4 stage is
   5458 um2 against teak_cs's 3078 um2.
 
+## The trimmed variant
+
+`teak_buffer_trim` is the base buffer with a 6-bit offset trim that it finds
+itself after power-up. Its pins are the base's and four more:
+
+| pin | direction | description |
+|---|---|---|
+| clk | input | calibration clock, 0 / vdd, 1 MHz in the benches |
+| rst_n | input | logic reset, active low, asynchronous |
+| cal | input | a rising edge starts a calibration |
+| done | output | high once the trim code is final |
+
+Blocks (`netlist/teak_buffer_trim.spice`, its transistors in
+`netlist/teak_buffer_trim_analog.spice`):
+
+- `teak_trim` draws the code's current out of the cascode sources `s3` and
+  `s4` through an auxiliary pair, a one-seventh replica of the input pair at
+  its current density, whose gates take taps of one resistor ladder across
+  vdd: the step is vstep / 7 with vstep a ladder ratio of vdd, so it stays
+  flat over temperature (0.215 mV at tt, 3.5% from -40 to 125 C; design
+  review V2). Offset-binary, mid code 100000.
+- `teak_cal`: the `inn` mux, lvt transmission gates (836 Ohm worst at
+  ss_cold from 0.9 to 1.1 V, at most 6 nA of leakage at ff 1.98 V 125 C),
+  on `fb` whenever `en` or `pdb` is low; and a StrongARM latch with a hold
+  latch that compares `out` with `in` (offset sigma 2.49 mV over 60
+  samples).
+- `teak_sar` (`rtl/teak_sar.sv`, SystemVerilog): the calibration logic; in
+  ngspice it acts through `d_cosim` (Icarus), `netlist/teak_sar.spice`.
+  Its ports, bit cycle and safe states are in `rtl/README.md`.
+
+The calibration: after `cal` rises (synchronised by two flops), six bit
+cycles, MSB first, seven clocks each: two clocks follow (the loop closed
+through `fb`, the trial code T on the DAC), four integrate (`inn` on `in`,
+so the open-loop amplifier ramps `out` at gm1 r / Cc: two clocks at T, two
+at T - 1), one decide (the latch compares `out` with `in`; the logic keeps
+the trial bit if `out` > `in`). The decision is thus the sign of r(T) +
+r(T - 1), and the search ends on the code of least residual. `done` rises
+44.5 us after `cal` at 1 MHz; the column line waits for it. `rst_n` low or
+power-down clears `en` and `done` and sets the mid code at once, with no
+clock; an interrupted calibration ends without `done`, and with no clock at
+all the buffer comes up as a follower (design review V3).
+
+Figures from `signoff run signoff/teak_buffer_trim.toml` in `make test`:
+teak_bref, teak_bcas, teak_ota and teak_cs from their C-only extraction,
+teak_trim and teak_cal as schematics (not drawn yet). The base rows run on
+the trimmed top with the logic lines as its reset state holds them; the trim
+rows run whole calibrations on transistors with the logic acting.
+
+| row | limit | worst | where | netlist | status |
+|---|---|---|---|---|---|
+| residual offset after a calibration, 30 samples | at most 0.3 mV | 0.114 mV | tt | four blocks extracted, trim schematic | met |
+| residual offset, 5 samples at each corner | at most 0.3 mV | 0.151 mV | ss_hot | same | met |
+| drift at -40 and 125 C with the code found at 27 C, 5 samples | at most 0.5 mV | 0.062 mV | tt | same | met |
+| calibration time, cal to done | at most 100 us | 44.5 us | every corner | same | met |
+| back to 0.1% after done | at most 2 us | 0.035 us | tt | same | met |
+| logic: mismatches against its model | 0 | 0 | Icarus | RTL | met |
+| logic: X or Z outputs in reset | 0 | 0 | Icarus | RTL | met |
+| open-loop DC gain | at least 66 dB | 74.2 dB | ss_hot | same | met |
+| phase margin | at least 55 deg | 57.8 deg | ff_cold | same | met |
+| unity-gain frequency | at least 8 MHz | 10.17 MHz | ss_hot | same | met |
+| 0.1% settling, typical / every corner | 150 / 250 ns | 59.2 / 74.8 ns | tt / ss_cold | same | met |
+| ready after a supply ramp / a wake | at most 10 us | 1.52 / 1.65 us | ss_cold | same | met |
+| start-up device current after start-up and wake | at most 0.5 uA | 1.6 pA | ss_hot | same | met |
+| untrimmed offset sigma, 30 samples | at most 2.5 mV | 1.56 mV | tt | same | met |
+| supply current, calibration done | at most 240 uA | 202.5 uA | tt | same | met |
+| model settling against transistors | at most 15% | 22.5% at tt, 20.4% at ff_cold, 3.2% at ss_hot; no fit at ss_cold | tt | model and same | open |
+| input noise at 100 kHz (stretch) | at most 30 nV/rtHz | 26.1 nV/rtHz | ss_hot | same | met |
+| supply rejection at DC (stretch) | at least 60 dB | 83.9 dB | ss_hot | same | met |
+| logic through the stock OpenROAD flow: slack, violations | at least 0 ns, 0 | not run | | | open |
+
+The configuration ends `SIGNOFF OPEN`: open in `signoff/pending` are the
+two flow rows (no flow script yet), the logic's planted fault (not a patch
+in `tests/faults/` yet), the drawing of teak_trim and teak_cal, and the
+model's agreement with the trimmed transistors: its block runs hold
+teak_trim and teak_cal inside the first stage, and the pair's form cannot
+carry the fb gate's on-resistance in the inverting path (no fit at ss_cold,
+12.3% misfit; 20 to 22% off at tt and ff_cold). The model needs the mux as
+a node of its own. The
+trim's block runs (step, range, DNL over the corners; the mux's
+on-resistance and leakage; the latch) are in `notes/teak_trim.md` and
+`notes/teak_cal.md`; the whole-circuit runs of design review V1 and V3 in
+`notes/trim.md`.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design
 machines (`signoff help`). It judges the benches' figures against the locked
 limits in `signoff/teak_buffer.limits.toml`, plants the faults in
 `tests/faults/` and checks that each is caught. Only a run whose last line is
-`SIGNOFF PASS` is signed off. All eight configurations,
+`SIGNOFF PASS` is signed off. Eight configurations,
 `signoff/teak_buffer.toml`, `signoff/teak_buffer_macro.toml`,
 `signoff/teak_buffer_x4.toml`, `signoff/teak_bref.toml`,
 `signoff/teak_bcas.toml`, `signoff/teak_ota.toml`, `signoff/teak_cs.toml`
-and `signoff/teak_cs_x4.toml`, end `SIGNOFF PASS`. `signoff/pending`, which
-`make test` prints, lists the trimmed variant, `teak_buffer_trim`, as not
-built yet; its locked limits are in `signoff/teak_buffer_trim.limits.toml`.
+and `signoff/teak_cs_x4.toml`, end `SIGNOFF PASS`;
+`signoff/teak_buffer_trim.toml` ends `SIGNOFF OPEN`, and is not signed off,
+with what `signoff/pending` (which `make test` prints) lists: the logic's
+flow rows, its planted fault, and the drawing of teak_trim and teak_cal.
 
 Each bench instantiates `dut`. `benches/top/teak_buffer.spice` defines it
-as the base top and comes first in every deck; the x4 configurations
-include `benches/top/teak_buffer_x4.spice` ahead of the deck (`[spice]
-include`), and ngspice keeps the first definition, so there `dut` is
-`teak_buffer_x4` (with a warning that the second is ignored). Each bench
+as the base top and comes first in every deck; the x4 and trim
+configurations include `benches/top/teak_buffer_x4.spice` or
+`benches/top/teak_buffer_trim.spice` ahead of the deck (`[spice]
+include`), and ngspice keeps the first definition, so there `dut` is their
+top (with a warning that the others are ignored). Each bench
 takes its load as `{cload}`, 2 pF by default; the x4 rows set it.
 
 ## Getting started
@@ -223,6 +310,8 @@ test`. Other targets:
 | `make plots` | the PNGs in `doc/`: step at tt and ss_hot with the model's, loop at three corners with the model's, start-up and wake, noise and offset with the model's, the five blocks' layouts and the macro's |
 | `make records` | the model's records outside CI: settling against step size, noise spectrum and its integral |
 | `make crossings` | every bench of the whole circuit at the crossing corners, and the x4 variant's loop and step at 2 and 8 pF, outside CI (`notes/crossings.md`) |
+| `make trimruns` | the trim's block runs (teak_trim's step at six corners, teak_cal's mux and latch) and the trimmed buffer's start-up with the clock held low, outside CI |
+| `make rtl` | the calibration logic compiled for Icarus into `build/rtl/`, which the trim benches load |
 | `make pmload` | phase margin against load, 2 to 10 pF, both variants at ff_cold, outside CI (`notes/load_range.md`, `doc/pm_load.png`) |
 | `make headroom` | the least margin over Vdsat and the device that sets it, at six corners, schematic, outside CI |
 | `make offset300` | the offset sigma from 300 fixed-seed samples, outside CI |
@@ -238,15 +327,18 @@ python3 -m tools.gmid.lookup nfet_01v8_lvt --corner tt --temp 27 --l 3 --gmid 12
 
 | path | contents |
 |---|---|
-| `netlist/` | SPICE, one block a file; `teak_buffer.spice` and `teak_buffer_x4.spice` are the tops; every file is hand-written but `teak_cs_x4.spice`, typed out by `teak_cs_x4.py` beside it |
-| `benches/` | plain ngspice decks, one a bench; `top/`, the two definitions of `dut` |
+| `netlist/` | SPICE, one block a file; `teak_buffer.spice`, `teak_buffer_x4.spice` and `teak_buffer_trim.spice` (with `teak_buffer_trim_analog.spice`) are the tops; `teak_sar.spice` is the logic's view for ngspice; every file is hand-written but `teak_cs_x4.spice` and `teak_trim.spice`, typed out by the scripts of the same name beside them |
+| `rtl/` | the calibration logic in SystemVerilog and its Icarus bench (`tb/`) |
+| `benches/` | plain ngspice decks, one a bench, and `logic.sh`, the logic bench; `top/`, the three definitions of `dut` |
+| `blockruns/` | configurations of the trim's block runs, for `make trimruns` |
 | `signoff/` | the sign-off configurations (the whole buffer, the x4 variant, the macro, and each drawn block), the locked limits of the buffer and its two variants, and `pending` |
 | `crossings/` | the crossing corners (`corners.toml`) and the two variants' crossing configurations, for `make crossings` |
 | `tools/gmid/` | gm/ID table sweep and lookup |
 | `layout/` | gdstk scripts of the five blocks and the macro (which also writes the LEF), and `sky130.py`, their layers and shared shapes |
 | `model/` | the buffer model: its equations (`buffer.py`), the fits from block runs (`extract.py`), signoff's command bench (`bench.py`), its block decks (`decks/`) and the records (`records.py`) |
 | `tools/plots.py` | the datasheet's plots |
+| `tools/trim/` | the drift command bench |
 | `tests/` | pytest: gm/ID tools, the benches' measures on stand-ins (`tests/cases/`), and the model's equations and readers (`tests/model/`) |
 | `tests/faults/` | planted faults, applied to a copy by `signoff run` |
 | `doc/` | datasheet, plots, and `design_review.rst`: the design review's findings, their fixes and the tests or runs that cover them |
-| `notes/` | design failures, crossing runs, the step tolerance check, the reference's block runs, the x4 compensation comparison, phase margin against load |
+| `notes/` | design failures, crossing runs, the step tolerance check, the reference's block runs, the x4 compensation comparison, phase margin against load, the trim's blocks and whole-circuit runs |

@@ -434,6 +434,23 @@ faster step into 2 pF, a drawn macro with its LEF); from 3 to 8 pF take
 `teak_buffer_x4` (358 uA). The x4 variant is not assembled as a macro: its
 blocks are drawn and extracted, the routes between them are not.
 
+## The trimmed variant
+
+`teak_buffer_trim` adds a power-up offset calibration: its pins (`clk`,
+`rst_n`, `cal`, `done`), blocks, calibration sequence and figures from the
+CI run are in the README ("The trimmed variant"), the logic in
+`rtl/README.md`, the block runs in `notes/teak_trim.md` and
+`notes/teak_cal.md`, and the whole-circuit runs in `notes/trim.md`. In
+short, from `signoff run signoff/teak_buffer_trim.toml` with teak_bref,
+teak_bcas, teak_ota and teak_cs extracted and teak_trim and teak_cal as
+schematics: residual offset at most 0.114 mV over 30 calibrations at tt and
+0.151 mV over five at every corner (limit 0.3 mV), drift 0.062 mV at -40 and
+125 C with the code found at 27 C (limit 0.5 mV), 44.5 us from `cal` to
+`done` at 1 MHz, 202.5 uA at tt with the calibration done. The trim blocks
+are not drawn, the logic has not been through the OpenROAD flow, and the
+model does not yet agree with the trimmed transistors within 15% at every
+corner (`signoff/pending`).
+
 ## Crossings
 
 The crossings of the ranges (fast and hot at both supplies, sf hot, sf and fs,
@@ -489,8 +506,9 @@ power-down row were met; it lists no planted fault of its own.
   which runs the step bench at the stages' three corners; every other
   figure is from the four blocks extracted without the routes between
   them.
-- The trimmed variant `teak_buffer_trim` is not built yet
-  (`signoff/pending`).
+- The trimmed variant `teak_buffer_trim` runs on its schematic trim blocks;
+  their layouts, the logic's flow and planted fault, and the model's
+  agreement with it are open (`signoff/pending`).
 - `teak_buffer_x4` has no macro layout or LEF: its figures are from its
   four blocks extracted, without the routes between them.
 - The model's settling records use the parameters of the nearest measured

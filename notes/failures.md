@@ -291,3 +291,102 @@ redefinition of .subckt dut`: the corner's header that signoff hands a
 command bench holds the configuration's `[spice] include`, the x4 dut
 wrapper, and the bench included it again. Fix: the model bench's step deck
 instantiates the top itself, in place of `dut`, and includes no wrapper.
+
+## Trim logic: deciding on the sign of one code's residual
+
+The first cut of `rtl/teak_sar.sv` held the trial code through all four
+integrate clocks, so each decision was the sign of the residual at the
+trial code, and the search ended on the last code whose residual was still
+positive: up to a whole LSB (0.2 mV) off. Its Icarus bench failed 541 of
+1306 calibrations against the best code. Fix: two integrate clocks at the
+trial code T and two at T - 1, so the decision is the sign of r(T) +
+r(T - 1), the residual half an LSB below T; the search then ends on the
+code of least |residual|. Also met on the way: Icarus does not support a
+constant bit-select inside `always_comb` (tested `mask_d == 0` instead).
+
+## Trim logic in ngspice: d_cosim's vector order
+
+`../shared/known-traps.md` reads "bit 0 first for a vector". A counter
+through d_cosim here (ngspice-45, Icarus 13) put t[5] on the first node of
+the list for `output logic [5:0] t`: the list follows the declared range,
+MSB first. Fix: `netlist/teak_sar.spice` lists t5_d to t0_d.
+
+## Trim logic in ngspice: one instance and one analysis a run
+
+With the logic's view inside the trimmed top, the loop bench (three
+followers, op then ac) and the noise bench (op then noise) failed:
+"This VVP simulation has already run and can not be reused", then
+"mismatched XSPICE/co-simulator input counts: 5/0". d_cosim serves one
+instance of the compiled logic and one analysis a run. Fix: the top is
+split into its transistors (`teak_buffer_trim_analog`, the logic lines as
+pins) and the logic's view; the base benches' trimmed dut holds the lines
+as the logic's reset state drives them (en and latch low, code 100000), and
+the logic acts only in the trim, drift and trim_noclk benches (one
+follower, one transient).
+
+## Drift bench: the logic's path in its own decks
+
+The drift bench's first run of the calibration failed with the same
+mismatched-count warning: its own deck included `netlist/teak_sar.spice`,
+whose `$ROOT` signoff fills in only for the decks it runs itself, so Icarus
+found no compiled logic. Fix: the bench writes a copy of the view with the
+project's path into its run folder. The held run's offset at 27 C agrees
+with the calibration's residual within 20 uV in every sample (checked each
+run), so both runs draw the same mismatch.
+
+## Model of the trimmed buffer: the trim blocks left out
+
+The model bench on the trimmed top first left teak_trim and teak_cal out of
+its block runs: model_settle read 44.3% at ff_cold (model 43.8 ns against
+78.7 ns on transistors) and 15.5% at ss_cold. The fb gate's capacitance on
+the loop (about 1 pF with the gate closed) and the trim's loading lower the
+phase margin from 64.3 to 58.0 deg at ff_cold. Fix: the block decks take
+the variant's first stage, which for the trimmed top holds teak_trim at the
+mid code on s3 and s4 and teak_cal's mux with inn on fb; then 2.4% at
+ff_cold and 12.3% at tt, but 20.1% at ss_hot (71.3 against 89.2 ns) and no
+figure at ss_cold, where the pair's form fits the first stage's
+transadmittance only to 12.3%: the fb gate's on-resistance (836 Ohm at
+ss_cold) sits in the inverting path alone, which that form, symmetric in
+its two inputs, cannot carry. Runs with parts of teak_cal removed (step
+bench at ss_hot, scratch copies) read 83.2 ns with no teak_cal, 70.8 ns
+with its mux alone, 82.8 ns with its latch alone and 88.5 ns with both.
+Third attempt: four 2 pF capacitors on `vbn` in teak_trim shortened the
+transistors' step (ss_hot 69.6 ns, tt 59.2, ff_cold 64.7) and are kept;
+the model then agreed at ss_hot (3.2%) but not at tt (22.5%) or ff_cold
+(20.4%), and still had no fit at ss_cold. The row stands in
+`signoff/pending`: the next step is the mux as a node of the model's own,
+its on-resistance and the capacitance on each side measured at its nets.
+
+## teak_trim: common mode, widths and the measured LSB
+
+- The auxiliary pair's 3 uA a side first came out of the mirror: +140 uV
+  at the mid code and 48.8 mV of headroom at tt (xm3's Vsg rose). Fix:
+  return sources on s3 and s4, biased from a replica; at W = 10 they
+  returned 3.52 against 2.95 uA (-25 uV), at W = 8.4 from the measured
+  currents -3.6 uV.
+- Fine ladder units at w = 1.41 against main units at w = 0.35: DNL 0.19
+  to 0.25 at ss and ff, as the kit's poly width moves with the corner and
+  changes a narrow strip more. Fix: the sub-ladder of one geometry; at
+  w = 0.35 its mismatch gave DNL up to 0.405 over 20 samples, at w = 0.69
+  0.205.
+- The LSB sized from vstep / 7 read 0.2027 mV (range about 5.65 mV at
+  1.62 V). Fix: the measured compression 0.956 in `netlist/teak_trim.py`,
+  retargeted to 0.215 mV.
+
+## teak_cal: kickback, memory, offset and on-resistance
+
+- The latch's pair straight on the pins pulled `in` down 230 mV and `out`
+  13 mV on each edge, so every +-1 mV decision read out > in. Fix: a
+  matched 100 kOhm / 0.1 pF filter on each input and two charge-cancelling
+  devices; the kick on `out` fell from about 10 to about 1 mV.
+- With the tail node not reset, charge from one decision moved the next by
+  0.7 mV at in = 0.5 V. Fix: a PMOS resets it to vdd.
+- Offset sigma 3.7 mV over 30 samples, from L = 0.15 precharge and hold
+  devices. Fix: L = 0.5 and a wider pair (2.49 mV over 60 samples).
+- Larger regeneration devices took 88 ns at ss_cold at in = 0.5 V and
+  decided one case wrong: reverted.
+- Transmission gates with W = 70 PMOS: 927 Ohm at ss_cold, 7% margin. Fix:
+  W = 80 (836 Ohm).
+- One open lvt PMOS with `out` at vdd leaks about 139 nA/um at ff 125 C
+  into `in`. Fix: two PMOS in series with the node between clamped to vss
+  while the gate is open (at most 6 nA).
