@@ -253,9 +253,10 @@ rows run whole calibrations on transistors with the logic acting.
 | supply rejection at DC (stretch) | at least 60 dB | 83.9 dB | ss_hot | same | met |
 | logic through the stock OpenROAD flow: slack, violations | at least 0 ns, 0 | not run | | | open |
 
+The same run plants a fault in the logic (`tests/faults/teak_sar_keeps_bit.patch`:
+every trial bit kept), which the logic bench catches (row logic_failures).
 The configuration ends `SIGNOFF OPEN`: open in `signoff/pending` are the
-two flow rows (no flow script yet), the logic's planted fault (not a patch
-in `tests/faults/` yet), the drawing of teak_trim and teak_cal, and the
+two flow rows (no flow script yet), the drawing of teak_trim and teak_cal, and the
 model's agreement with the trimmed transistors: its block runs hold
 teak_trim and teak_cal inside the first stage, and the pair's form cannot
 carry the fb gate's on-resistance in the inverting path (no fit at ss_cold,
@@ -279,7 +280,8 @@ limits in `signoff/teak_buffer.limits.toml`, plants the faults in
 and `signoff/teak_cs_x4.toml`, end `SIGNOFF PASS`;
 `signoff/teak_buffer_trim.toml` ends `SIGNOFF OPEN`, and is not signed off,
 with what `signoff/pending` (which `make test` prints) lists: the logic's
-flow rows, its planted fault, and the drawing of teak_trim and teak_cal.
+flow rows, the drawing of teak_trim and teak_cal, and the model's agreement
+with the trimmed transistors.
 
 Each bench instantiates `dut`. `benches/top/teak_buffer.spice` defines it
 as the base top and comes first in every deck; the x4 and trim

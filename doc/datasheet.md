@@ -507,8 +507,8 @@ power-down row were met; it lists no planted fault of its own.
   figure is from the four blocks extracted without the routes between
   them.
 - The trimmed variant `teak_buffer_trim` runs on its schematic trim blocks;
-  their layouts, the logic's flow and planted fault, and the model's
-  agreement with it are open (`signoff/pending`).
+  their layouts, the logic's flow and the model's agreement with it are
+  open (`signoff/pending`).
 - `teak_buffer_x4` has no macro layout or LEF: its figures are from its
   four blocks extracted, without the routes between them.
 - The model's settling records use the parameters of the nearest measured
