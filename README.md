@@ -260,8 +260,9 @@ two flow rows (no flow script yet), the drawing of teak_trim and teak_cal, and t
 model's agreement with the trimmed transistors: its block runs hold
 teak_trim and teak_cal inside the first stage, and the pair's form cannot
 carry the fb gate's on-resistance in the inverting path (no fit at ss_cold,
-12.3% misfit; 20 to 22% off at tt and ff_cold). The model needs the mux as
-a node of its own. The
+12.3% misfit; 20 to 22% off at tt and ff_cold); with the gate as a node of
+its own the model fits at every corner but is still 22 to 25% off at tt and
+ff_cold (`notes/failures.md`). The
 trim's block runs (step, range, DNL over the corners; the mux's
 on-resistance and leakage; the latch) are in `notes/teak_trim.md` and
 `notes/teak_cal.md`; the whole-circuit runs of design review V1 and V3 in

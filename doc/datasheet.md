@@ -473,14 +473,19 @@ SIGNOFF PASS teak_bcas: 5 passed; not applicable: lef, rebuilt, goals, faults
 SIGNOFF PASS teak_bref: 5 passed; not applicable: lef, rebuilt, goals, faults
 SIGNOFF PASS teak_buffer: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 SIGNOFF PASS teak_buffer_macro: 6 passed; not applicable: rebuilt, goals, faults
+SIGNOFF OPEN teak_buffer_trim (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 SIGNOFF PASS teak_buffer_x4: 2 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults
 SIGNOFF PASS teak_cs: 5 passed; not applicable: lef, rebuilt, goals, faults
 SIGNOFF PASS teak_cs_x4: 5 passed; not applicable: lef, rebuilt, goals, faults
 SIGNOFF PASS teak_ota: 6 passed; not applicable: lef, rebuilt, goals
 ```
 
-`.ci/run` on a clean clone with an empty HOME ran all eight in 5 min 35 s
-on this machine's 8 cores.
+`.ci/run` on a clean clone with an empty HOME ran all nine in 13 to 14
+minutes on this machine's 8 cores, about 7 of them in the trimmed
+variant's configuration (59 calibrations on transistors). Eight end
+`SIGNOFF PASS`; `signoff/teak_buffer_trim.toml` ends `SIGNOFF OPEN` with
+what `signoff/pending` lists (its flow rows, the drawing of teak_trim and
+teak_cal, and model_settle), and its planted logic fault is caught.
 
 In the run of `signoff/teak_buffer.toml`, 14 of 14 rows were met (the two
 stretch rows among them) and the three planted faults were caught.

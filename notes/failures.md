@@ -353,9 +353,18 @@ with its mux alone, 82.8 ns with its latch alone and 88.5 ns with both.
 Third attempt: four 2 pF capacitors on `vbn` in teak_trim shortened the
 transistors' step (ss_hot 69.6 ns, tt 59.2, ff_cold 64.7) and are kept;
 the model then agreed at ss_hot (3.2%) but not at tt (22.5%) or ff_cold
-(20.4%), and still had no fit at ss_cold. The row stands in
-`signoff/pending`: the next step is the mux as a node of the model's own,
-its on-resistance and the capacitance on each side measured at its nets.
+(20.4%), and still had no fit at ss_cold. Fourth attempt, not kept: the
+fb gate as a node of the model's own (its on-resistance and the capacitance
+on each side from a block run of teak_cal at its nets, the first stage
+measured without it): every corner then fitted, 2.8% at ss_hot and 2.2% at
+ss_cold, but 25.3% at tt and 21.8% at ff_cold, and the model's phase margin
+at tt read 73.4 deg against the transistors' 64.7: a 202 Ohm gate with 0.5
+to 0.7 pF on each side does not account for what teak_cal takes from the
+loop, so something else in it does (its latch's inputs on `in` and `out`
+are the candidates). At tt and ff_cold both the model's and the
+transistors' falling step pass the 0.2 mV band by a few tenths of a mV
+around 70 ns, so the settling figure moves by a fifth for a small
+difference in that ripple. The row stands in `signoff/pending`.
 
 ## teak_trim: common mode, widths and the measured LSB
 
