@@ -480,9 +480,10 @@ SIGNOFF PASS teak_cs_x4: 5 passed; not applicable: lef, rebuilt, goals, faults
 SIGNOFF PASS teak_ota: 6 passed; not applicable: lef, rebuilt, goals
 ```
 
-`.ci/run` on a clean clone with an empty HOME ran all nine in 13 to 14
-minutes on this machine's 8 cores, about 7 of them in the trimmed
-variant's configuration (59 calibrations on transistors). Eight end
+`.ci/run` on a clean clone with an empty HOME ran all nine in 12 min 52 s
+on this machine's 8 cores, about 7 minutes of them in the trimmed variant's
+configuration (55 calibrations on transistors: 49 in the trim bench, one
+for the supply current, five in the drift bench). Eight end
 `SIGNOFF PASS`; `signoff/teak_buffer_trim.toml` ends `SIGNOFF OPEN` with
 what `signoff/pending` lists (its flow rows, the drawing of teak_trim and
 teak_cal, and model_settle), and its planted logic fault is caught.
