@@ -184,16 +184,13 @@ def step_deck(text: str, header: Path, netlist: Path, top: str, cl: float) -> st
     top in place of the deck's own includes, the top as its one dut, and the load.
     (The header may hold a configuration's dut wrapper; here the top stands alone.)"""
     lines = text.splitlines()
-    includes = [k for k, line in enumerate(lines) if line.lower().startswith(".include")]
     duts = [k for k, line in enumerate(lines) if line.startswith("xdut ") and line.endswith(" dut")]
-    if not includes or len(duts) != 1 or text.count(STEP_LOAD) != 1:
+    if not any(line.lower().startswith(".include") for line in lines) or len(duts) != 1 or text.count(STEP_LOAD) != 1:
         raise BenchError(f"benches/step.sp no longer includes the tops, holds one xdut and sets {STEP_LOAD} as expected")
     cell, pins, sources = LOGIC.get(top, (top, "", []))
     lines[duts[0]] = "\n".join([lines[duts[0]][: -len("dut")] + " ".join(filter(None, [pins, cell])), *sources])
     ours = [f".include {header}", f".include {netlist}", f".include {ROOT / 'netlist' / (cell + '.spice')}"]
-    kept = [line for k, line in enumerate(lines) if k not in includes]
-    kept[includes[0]:includes[0]] = ours
-    return "\n".join(kept).replace(STEP_LOAD, f".param cload={cl:.6g}") + "\n"
+    return spice.own_includes("\n".join(lines), ours).replace(STEP_LOAD, f".param cload={cl:.6g}")
 
 
 def transistor_step(header: Path, netlist: Path, folder: Path, top: str, cl: float) -> tuple[float, np.ndarray]:

@@ -21,7 +21,7 @@ GMIN_RECOVERED = re.compile(
     re.MULTILINE,
 )
 
-__all__ = ["SpiceError", "run", "printed", "table", "deck", "DECKS"]
+__all__ = ["SpiceError", "run", "printed", "table", "deck", "own_includes", "DECKS"]
 
 
 def deck(title: str, header: Path, netlist: Path, wrappers: list[str], params: dict[str, float], body: str) -> str:
@@ -31,6 +31,17 @@ def deck(title: str, header: Path, netlist: Path, wrappers: list[str], params: d
     if params:
         lines.append(".param " + " ".join(f"{name}={value:.9g}" for name, value in params.items()))
     return "\n".join(lines) + "\n" + body
+
+
+def own_includes(text: str, ours: list[str]) -> str:
+    """A bench's deck with its own .include lines replaced by ours, where its first one stood."""
+    lines = text.splitlines()
+    includes = [k for k, line in enumerate(lines) if line.lower().startswith(".include")]
+    if not includes:
+        raise SpiceError("the deck includes nothing to replace")
+    kept = [line for k, line in enumerate(lines) if k not in includes]
+    kept[includes[0]:includes[0]] = ours
+    return "\n".join(kept) + "\n"
 
 
 def run(text: str, folder: Path, name: str, outputs: list[str]) -> str:

@@ -104,3 +104,10 @@ def test_only_a_gmin_step_that_true_gmin_stepping_recovers_passes():
         assert "Warning: Dynamic gmin stepping failed" in spice.recovered(bad)
         with pytest.raises(SpiceError):
             spice.check_log(spice.recovered(bad), "bad")
+
+
+def test_own_includes_replace_the_decks_in_place():
+    text = "* t\n.include a.spice\nv1 a 0 1\n.INCLUDE b.spice\n.end\n"
+    assert spice.own_includes(text, [".include h", ".include c"]) == "* t\n.include h\n.include c\nv1 a 0 1\n.end\n"
+    with pytest.raises(SpiceError):
+        spice.own_includes("* t\nv1 a 0 1\n.end\n", [".include h"])

@@ -10,11 +10,11 @@ residual within AGREE_MV, or the bench fails.
 """
 
 import os
-import re
 import sys
 from pathlib import Path
 
 from model import spice
+from model.bench import BenchError, environment
 from model.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -25,23 +25,6 @@ BITS = 6
 HOLD_TEMPS = (-40, 27, 125)
 AGREE_MV = 0.02
 CODE_LINE = ".control\nsave v(out) v(in) v(done) i(vdd)"
-
-
-class BenchError(RuntimeError):
-    """The bench cannot produce a figure."""
-
-
-def environment() -> tuple[Path, Path, Path]:
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"not set: {', '.join(missing)}")
-    header, netlist, folder = (Path(os.environ[name]).resolve() for name in names)
-    for path in (header, netlist):
-        if not path.is_file():
-            raise BenchError(f"missing {path}")
-    folder.mkdir(parents=True, exist_ok=True)
-    return header, netlist, folder
 
 
 def logic_view(folder: Path) -> Path:
@@ -58,19 +41,6 @@ def logic_view(folder: Path) -> Path:
     return path
 
 
-def own_includes(text: str, header: Path, netlist: Path, logic: Path) -> str:
-    """The deck with its own .include lines replaced by the header, the cells,
-    the tops and the logic's view, in that place."""
-    lines = text.splitlines()
-    includes = [k for k, line in enumerate(lines) if line.lower().startswith(".include")]
-    if not includes:
-        raise BenchError("the trim deck includes nothing")
-    ours = [f".include {header}", f".include {netlist}", *[f".include {top}" for top in TOPS], f".include {logic}"]
-    kept = [line for k, line in enumerate(lines) if k not in includes]
-    kept[includes[0]:includes[0]] = ours
-    return "\n".join(kept) + "\n"
-
-
 def calibrate_deck(text: str, header: Path, netlist: Path, logic: Path) -> str:
     """benches/trim.sp on this sample, also saving and printing the code's lines at the end."""
     if text.count(CODE_LINE) != 1:
@@ -81,7 +51,8 @@ def calibrate_deck(text: str, header: Path, netlist: Path, logic: Path) -> str:
     deck = text.replace("tran 10n 56u 0 20n\n", f"tran 10n 56u 0 20n\n{reads}\n{prints}\n", 1)
     if deck == text:
         raise BenchError("benches/trim.sp no longer runs tran 10n 56u 0 20n")
-    return own_includes(deck, header, netlist, logic)
+    ours = [f".include {header}", f".include {netlist}", *[f".include {top}" for top in TOPS], f".include {logic}"]
+    return spice.own_includes(deck, ours)
 
 
 def code_from(levels: dict[str, float], vdd: float) -> int:
