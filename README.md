@@ -7,7 +7,7 @@ step to 0.1% in about 51 ns at typical. A second drive strength,
 `teak_buffer_x4`, holds the same reference across 2 to 8 pF for column
 arrays up to four times as large ("The x4 drive strength" below), and a
 trimmed variant, `teak_buffer_trim`, calibrates its own offset at power-up
-to 0.15 mV or less ("The trimmed variant" below). A Python
+to 0.151 mV or less in CI's runs ("The trimmed variant" below). A Python
 model, with parameters measured at nets in block runs, agrees with the
 transistors' settling to within 3% at every corner, for both.
 
@@ -203,12 +203,14 @@ Blocks (`netlist/teak_buffer_trim.spice`, its transistors in
   its current density, whose gates take taps of one resistor ladder across
   vdd: the step is vstep / 7 with vstep a ladder ratio of vdd, so it stays
   flat over temperature (0.215 mV at tt, 3.5% from -40 to 125 C; design
-  review V2). Offset-binary, mid code 100000.
+  review V2; block runs on the schematic, `notes/teak_trim.md`).
+  Offset-binary, mid code 100000.
 - `teak_cal`: the `inn` mux, lvt transmission gates (836 Ohm worst at
   ss_cold from 0.9 to 1.1 V, at most 6 nA of leakage at ff 1.98 V 125 C),
   on `fb` whenever `en` or `pdb` is low; and a StrongARM latch with a hold
   latch that compares `out` with `in` (offset sigma 2.49 mV over 60
-  samples).
+  samples; these figures from its block runs on the schematic,
+  `notes/teak_cal.md`).
 - `teak_sar` (`rtl/teak_sar.sv`, SystemVerilog): the calibration logic; in
   ngspice it acts through `d_cosim` (Icarus), `netlist/teak_sar.spice`.
   Its ports, bit cycle and safe states are in `rtl/README.md`.
