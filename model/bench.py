@@ -10,6 +10,7 @@ import json
 import os
 import re
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -31,19 +32,21 @@ STEP_FIGURES = ["settle_ns"]
 TOPS = {"teak_buffer": "teak_cs", "teak_buffer_x4": "teak_cs_x4", "teak_buffer_trim": "teak_cs"}
 # each top's first stage as the block decks measure it (teak_ota on its own
 # supply vdd_o, for its tail current): the trimmed top's also holds teak_trim
-# on s3 and s4 at the mid code and teak_cal's mux with inn on fb, as the
-# logic's reset state leaves them, so the block runs see their loading
-OTA = "xota vdd_o vss inp {inn} o1 s3 s4 vbn vbpc teak_ota"
+# on s3 and s4 at the mid code, as the logic's reset state leaves it, so the
+# block runs see its loading
+OTA = "xota vdd_o vss inp inn o1 s3 s4 vbn vbpc teak_ota"
 FIRST = {
-    "teak_buffer": [OTA.format(inn="inn")],
-    "teak_buffer_x4": [OTA.format(inn="inn")],
+    "teak_buffer": [OTA],
+    "teak_buffer_x4": [OTA],
     "teak_buffer_trim": [
-        OTA.format(inn="inn_ota"),
+        OTA,
         "xtrim vdd vss pdb vbn t0 t1 t2 t3 t4 t5 s3 s4 teak_trim",
-        "xcal vdd vss pdb en latch inp inn inn_ota inn cmp teak_cal",
-        "ven en vss 0", "vlatch latch vss 0", *[f"vt{k} t{k} vss 0" for k in range(5)], "vt5 t5 vss {vdd}",
+        *[f"vt{k} t{k} vss 0" for k in range(5)], "vt5 t5 vss {vdd}",
     ],
 }
+# the tops with teak_cal between fb and the pair's inn: its own block run
+# (model/decks/cal_ac.sp) at each level gives the model its elements
+CAL = {"teak_buffer_trim"}
 # the trimmed top in the transistor step: its transistors with the logic lines
 # held as the logic's reset state drives them (en and latch low, the mid code),
 # as benches/top/teak_buffer_trim.spice holds them; the block runs leave
@@ -127,6 +130,21 @@ def block_ac(header: Path, netlist: Path, folder: Path, stage: list[str], cl: fl
     spice.run(spice.deck(f"blocks_ac at in = {vin:g} V", header, netlist, stage, {"vin": vin, "cload": cl}, body),
               work, "blocks_ac", outputs)
     return read_level(work, cl)
+
+
+def block_cal(header: Path, netlist: Path, folder: Path, stage: list[str], vin: float) -> extract.Cal:
+    work = folder / f"cal_{vin:.1f}"
+    body = (spice.DECKS / "cal_ac.sp").read_text()
+    outputs = [f"y_{name}.txt" for name in extract.CAL_SOURCES.values()]
+    spice.run(spice.deck(f"cal_ac at in = {vin:g} V", header, netlist, stage, {"vin": vin}, body),
+              work, "cal_ac", outputs)
+    return read_cal(work)
+
+
+def read_cal(work: Path) -> extract.Cal:
+    """teak_cal's elements from one cal_ac run."""
+    freq, y = extract.admittances(work, extract.CAL_PORTS, extract.CAL_SOURCES)
+    return extract.cal_level(freq, y)
 
 
 def read_level(work: Path, cl: float) -> extract.Level:
@@ -218,6 +236,8 @@ def main(argv: list[str]) -> int:
     header, netlist, folder = environment()
     cl = column_load()
     levels = {vin: block_ac(header, netlist, folder, stage, cl, vin) for vin in LEVELS}
+    if top in CAL:
+        levels = {vin: replace(p, cal=block_cal(header, netlist, folder, stage, vin)) for vin, p in levels.items()}
     curves = {vin: block_dc(header, netlist, folder, stage, levels[vin]) for vin in (0.9, 1.1)}
     freq, e_ota, i_cs, i_bias = block_noise(header, netlist, folder, stage, cl)
     pair = device_size(ROOT / "netlist/teak_ota.spice", "xm1")

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model.extract import Curve, Level
+from model.extract import Cal, Curve, Level
 
 _trapezoid = getattr(np, "trapezoid", None) or np.trapz
 
@@ -18,6 +18,12 @@ MIRROR_FLOOR = 0.01 # least share of its resting current that sets the mirror's 
 
 # ---- small signal -------------------------------------------------------------
 
+# the nodes: the follower's five, then teak_cal's where the top has it: the
+# pair's inn behind the fb gate and the two latch inputs' far ends
+IN, O1, Z, OUT, VBN = range(5)
+INN, GI, GO = 5, 6, 7
+
+
 def mirror(p: Level, s):
     return np.exp(-s * p.td) / (1 + s / p.pm)
 
@@ -30,48 +36,95 @@ def yvb(p: Level, s):
     return p.gbt + p.gmt / 2 * (1 - mirror(p, s))
 
 
+def size(p: Level) -> int:
+    return 5 if p.cal is None else 8
+
+
+def gate_node(p: Level) -> int:
+    """The node of the pair's inn gate: out itself, or inn behind teak_cal's fb gate."""
+    return OUT if p.cal is None else INN
+
+
+def cal_stamps(cal: Cal) -> tuple[np.ndarray, np.ndarray]:
+    """teak_cal's conductance and capacitance matrices over the eight nodes:
+    its fb pin is on out, its in and out pins on in and out."""
+    g, c = np.zeros((8, 8)), np.zeros((8, 8))
+
+    def between(m, a, b, value):
+        m[a, a] += value
+        m[b, b] += value
+        m[a, b] -= value
+        m[b, a] -= value
+
+    between(g, OUT, INN, cal.gon)
+    between(c, OUT, INN, cal.cfn)
+    c[OUT, OUT] += cal.cfb + cal.co0
+    c[INN, INN] += cal.cnn
+    c[IN, IN] += cal.ci0
+    between(g, IN, GI, 1 / cal.rbi)
+    c[GI, GI] += cal.cbi
+    between(g, OUT, GO, 1 / cal.rbo)
+    c[GO, GO] += cal.cbo
+    return g, c
+
+
 def nodes(p: Level, s: complex) -> np.ndarray:
-    """The node admittance matrix, rows and columns in, o1, z, out, vbn; fb open."""
-    return np.array([
-        [1 / RS + s * p.cii, 0, 0, 0, 0],
-        [gd(p, s) + s * p.ccm, p.g1 + s * p.c1 + 1 / p.rz, -1 / p.rz, 0, yvb(p, s)],
-        [0, -1 / p.rz, 1 / p.rz + s * p.cc, -s * p.cc, 0],
-        [s * p.cfi, p.gm7 - s * p.cff, -s * p.cc, p.g2 + s * total_out(p), p.gm8 - s * p.c23],
-        [0, 0, 0, -s * p.cob, p.gb + s * (p.cb + p.cob)],
-    ], dtype=complex)
+    """The node admittance matrix, rows and columns as the node numbers above,
+    with the pair's inn gate open: its own load stays on its node."""
+    m = np.zeros((size(p), size(p)), dtype=complex)
+    n = gate_node(p)
+    m[IN, IN] = 1 / RS + s * p.cii
+    m[O1, [IN, O1, Z, VBN]] = [gd(p, s) + s * p.ccm, p.g1 + s * p.c1 + 1 / p.rz, -1 / p.rz, yvb(p, s)]
+    m[Z, [O1, Z, OUT]] = [-1 / p.rz, 1 / p.rz + s * p.cc, -s * p.cc]
+    m[OUT, [O1, Z, OUT, VBN]] = [p.gm7 - s * p.cff, -s * p.cc, p.g2 + s * total_out(p), p.gm8 - s * p.c23]
+    m[VBN, [OUT, VBN]] = [-s * p.cob, p.gb + s * (p.cb + p.cob)]
+    m[n, IN] += s * p.cfi
+    m[n, n] += s * p.cin
+    if p.cal is not None:
+        g, c = cal_stamps(p.cal)
+        m += g + s * c
+    return m
 
 
 def total_out(p: Level) -> float:
-    return p.c2 + p.cin + p.cl + p.cc + p.cob
+    """out to ground from the second stage, the load, Cc and cob; the pair's
+    inn gate adds cin on its own node (out, or inn), teak_cal its stamps."""
+    return p.c2 + p.cl + p.cc + p.cob
 
 
 def fb_column(p: Level, s: complex) -> np.ndarray:
-    """What fb adds to each row, per volt on fb."""
-    return np.array([s * p.cif, -gd(p, s) + s * p.ccm, 0, 0, 0], dtype=complex)
+    """What the pair's inn gate adds to each row, per volt on it."""
+    column = np.zeros(size(p), dtype=complex)
+    column[IN] = s * p.cif
+    column[O1] = -gd(p, s) + s * p.ccm
+    return column
 
 
 def loop_gain(p: Level, freq: np.ndarray) -> np.ndarray:
-    """T(j 2 pi f) = -vo / vfb with the source at 0."""
+    """T(j 2 pi f) = -v(gate) / v(drive) with the source at 0: the loop
+    broken at the pair's inn gate, its load kept on its node (out, or inn)."""
     t = np.empty(freq.shape, dtype=complex)
     for k, f in enumerate(freq):
         s = 2j * np.pi * f
-        t[k] = -np.linalg.solve(nodes(p, s), -fb_column(p, s))[3]
+        t[k] = -np.linalg.solve(nodes(p, s), -fb_column(p, s))[gate_node(p)]
     return t
 
 
 def closed(p: Level, s: complex) -> np.ndarray:
-    """The follower's node matrix with fb on out."""
+    """The follower's node matrix with the loop closed."""
     m = nodes(p, s)
-    m[:, 3] += fb_column(p, s)
+    m[:, gate_node(p)] += fb_column(p, s)
     return m
 
 
 def follower_gain(p: Level, freq: np.ndarray) -> np.ndarray:
     """H = vo / vs of the closed follower."""
     h = np.empty(freq.shape, dtype=complex)
+    drive = np.zeros(size(p), dtype=complex)
+    drive[IN] = 1 / RS
     for k, f in enumerate(freq):
         s = 2j * np.pi * f
-        h[k] = np.linalg.solve(closed(p, s), np.array([1 / RS, 0, 0, 0, 0], dtype=complex))[3]
+        h[k] = np.linalg.solve(closed(p, s), drive)[OUT]
     return h
 
 
@@ -132,6 +185,8 @@ def input_noise(p: Level, freq: np.ndarray, e_ota: np.ndarray, i_cs: np.ndarray,
     e_ota: the first stage's noise referred to its input; i_cs: the second
     stage's noise current at out; i_bias: the bias block's at vbn. The two
     currents reach out through the closed loop and are divided by vo/vs.
+    teak_cal's resistors add no noise here (its fb gate, a few hundred Ohm
+    in series with the pair's inn, would add about 2 nV/rtHz in quadrature).
     """
     if not (freq.shape == e_ota.shape == i_cs.shape == i_bias.shape):
         raise ValueError("input_noise: one density per frequency")
@@ -139,8 +194,8 @@ def input_noise(p: Level, freq: np.ndarray, e_ota: np.ndarray, i_cs: np.ndarray,
     for k, f in enumerate(freq):
         s = 2j * np.pi * f
         z = np.linalg.inv(closed(p, s))
-        h = z[3, 0] / RS
-        out = abs(z[3, 3]) ** 2 * i_cs[k] ** 2 + abs(z[3, 4]) ** 2 * i_bias[k] ** 2
+        h = z[OUT, IN] / RS
+        out = abs(z[OUT, OUT]) ** 2 * i_cs[k] ** 2 + abs(z[OUT, VBN]) ** 2 * i_bias[k] ** 2
         en[k] = np.sqrt(e_ota[k] ** 2 + out / abs(h) ** 2)
     return en
 
@@ -176,7 +231,8 @@ class Step:
 
 
 def _static(p: Level, pair: Curve, cs: Curve, vin: float) -> np.ndarray:
-    """The settled state [vi, v1, vz, vo, vb, m] at source deviation vin, by bisection on v1."""
+    """The settled state at source deviation vin, by bisection on v1: the node
+    voltages (inn and the latch inputs' far ends at out and in), then m."""
     def residual(v1: float) -> tuple[float, float]:
         vo = -float(np.interp(v1, cs.x, cs.i)) / p.g2
         return float(np.interp(vin - vo, pair.x, pair.i)) + p.g1 * v1, vo
@@ -193,21 +249,33 @@ def _static(p: Level, pair: Curve, cs: Curve, vin: float) -> np.ndarray:
     v1 = (lo + hi) / 2
     vo = residual(v1)[1]
     i2 = -float(np.interp(vin - vo, pair.x, pair.i)) / 2
-    return np.array([vin, v1, v1, vo, 0.0, i2])
+    cal = [] if p.cal is None else [vo, vin, vo]
+    return np.array([vin, v1, v1, vo, 0.0, *cal, i2])
+
+
+def capacitances(p: Level) -> np.ndarray:
+    """The capacitance matrix of the closed follower over its nodes, then the
+    mirror's state m, whose row is 1 / pm: what multiplies d/dt in step()."""
+    n, g = size(p), gate_node(p)
+    e = np.zeros((n + 1, n + 1))
+    e[IN, [IN, g]] += [p.cii, p.cif]
+    e[O1, [IN, O1, g]] += [p.ccm - p.cx, p.c1, p.ccm + p.cx]
+    e[Z, [Z, OUT]] += [p.cc, -p.cc]
+    e[OUT, [O1, Z, OUT, VBN]] += [-p.cff, -p.cc, total_out(p), -p.c23]
+    e[VBN, [OUT, VBN]] += [-p.cob, p.cb + p.cob]
+    e[g, [IN, g]] += [p.cfi, p.cin]
+    e[n, n] = 1 / p.pm
+    if p.cal is not None:
+        e[:n, :n] += cal_stamps(p.cal)[1]
+    return e
 
 
 def step(p: Level, pair: Curve, cs: Curve, v_from: float, v_to: float, dt_max: float = 0.05e-9) -> Step:
     """The follower's response to the bench's edge of the source from v_from
     to v_to (absolute volts) at the level p, whose operating point is at v_to."""
-    e = np.array([
-        [p.cii, 0, 0, p.cif, 0, 0],
-        [p.ccm - p.cx, p.c1, 0, p.ccm + p.cx, 0, 0],
-        [0, 0, p.cc, -p.cc, 0, 0],
-        [p.cfi, -p.cff, -p.cc, total_out(p), -p.c23, 0],
-        [0, 0, 0, -p.cob, p.cb + p.cob, 0],
-        [0, 0, 0, 0, 0, 1 / p.pm],
-    ])
-    e_inv = np.linalg.inv(e)
+    n, g = size(p), gate_node(p)
+    e_inv = np.linalg.inv(capacitances(p))
+    g_cal = np.zeros((n, n)) if p.cal is None else cal_stamps(p.cal)[0]
     d0, d1 = v_from - p.vin, v_to - p.vin
     slope = (d1 - d0) / EDGE_S
 
@@ -215,38 +283,42 @@ def step(p: Level, pair: Curve, cs: Curve, v_from: float, v_to: float, dt_max: f
         return d0 + slope * min(max(t, 0.0), EDGE_S)
 
     def halves(x: np.ndarray) -> tuple[float, float]:
-        ip = float(np.interp(x[0] - x[3], pair.x, pair.i))
-        return (p.gmt * x[4] + ip) / 2, (p.gmt * x[4] - ip) / 2
+        ip = float(np.interp(x[IN] - x[g], pair.x, pair.i))
+        return (p.gmt * x[VBN] + ip) / 2, (p.gmt * x[VBN] - ip) / 2
 
     def rhs(x: np.ndarray, t: float, i2_late: float) -> np.ndarray:
-        vi, v1, vz, vo, vb, m = x
+        vi, v1, vz, vo, vb = x[:5]
+        m = x[n]
         i1, _ = halves(x)
-        return e_inv @ np.array([
+        currents = np.zeros(n + 1)
+        currents[:5] = [
             (source(t) - vi) / RS,
             -(i1 - m) - p.g1 * v1 - p.gbt * vb - (v1 - vz) / p.rz,
             (v1 - vz) / p.rz,
             -float(np.interp(v1, cs.x, cs.i)) - p.g2 * vo - p.gm8 * vb,
             -p.gb * vb,
-            np.sqrt(max(p.it / 2 + m, MIRROR_FLOOR * p.it / 2) / (p.it / 2)) * (i2_late - m),
-        ])
+        ]
+        currents[:n] -= g_cal @ x[:n]
+        currents[n] = np.sqrt(max(p.it / 2 + m, MIRROR_FLOOR * p.it / 2) / (p.it / 2)) * (i2_late - m)
+        return e_inv @ currents
 
     x = _static(p, pair, cs, d0)
     i2_rest = halves(x)[1]
     # the fastest rate of the network, linearised where it starts (the delay
     # taken as none), sets the time step; the delay is a whole number of steps
     base = rhs(x, 2 * EDGE_S, i2_rest)
-    jac = np.empty((6, 6))
-    for j, h in enumerate((1e-5, 1e-5, 1e-5, 1e-5, 1e-5, 1e-9)):
+    jac = np.empty((n + 1, n + 1))
+    for j, h in enumerate([1e-5] * n + [1e-9]):
         nudged = x.copy()
         nudged[j] += h
         jac[:, j] = (rhs(nudged, 2 * EDGE_S, halves(nudged)[1]) - base) / h
     rate = float(np.max(np.abs(np.linalg.eigvals(jac))))
     per_edge = max(int(np.ceil(EDGE_S / min(dt_max, 1.0 / rate))), 1)
     dt = EDGE_S / per_edge
-    n = int(round(WINDOW_S / dt))
+    steps = int(round(WINDOW_S / dt))
     lag = p.td / dt
 
-    history = np.full(n + 2, i2_rest)   # i2 at each step, for the mirror's delay
+    history = np.full(steps + 2, i2_rest)   # i2 at each step, for the mirror's delay
 
     def late(t_index: float) -> float:
         """i2 at step t_index - lag, linear between stored steps; the rest state before 0."""
@@ -257,11 +329,11 @@ def step(p: Level, pair: Curve, cs: Curve, v_from: float, v_to: float, dt_max: f
         share = back - k
         return float(history[k] + share * (history[k + 1] - history[k])) if share else float(history[k])
 
-    t_out = np.empty(n + 1)
-    v_out = np.empty(n + 1)
-    t_out[0], v_out[0] = 0.0, x[3]
+    t_out = np.empty(steps + 1)
+    v_out = np.empty(steps + 1)
+    t_out[0], v_out[0] = 0.0, x[OUT]
     history[0] = halves(x)[1]
-    for k in range(n):
+    for k in range(steps):
         t = k * dt
         # a delay shorter than a step reads the step being taken: hold its start
         mid, end = (late(k + 0.5), late(k + 1.0)) if lag >= 1 else (history[k], history[k])
@@ -271,7 +343,7 @@ def step(p: Level, pair: Curve, cs: Curve, v_from: float, v_to: float, dt_max: f
         k4 = rhs(x + dt * k3, t + dt, end)
         x = x + dt / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
         history[k + 1] = halves(x)[1]
-        t_out[k + 1], v_out[k + 1] = t + dt, x[3]
+        t_out[k + 1], v_out[k + 1] = t + dt, x[OUT]
     if not np.all(np.isfinite(v_out)):
         raise ValueError("step: the model's output is not finite")
     return Step(t=t_out, vo=p.vout + v_out)

@@ -22,6 +22,27 @@ FIT_WORST = 0.01             # mean squared relative misfit allowed
 
 
 @dataclass
+class Cal:
+    """teak_cal at its pins as the logic's reset leaves it (SI units): the
+    closed fb gate joins fb (on out) to the pair's inn, and each latch input
+    is a series resistor into a capacitor to ground behind it, on in and on
+    out. The open in gate's coupling of in to inn is left out: cal_level
+    checks that it is small."""
+
+    gon: float       # fb gate conductance, fb to inn
+    cfn: float       # fb to inn beside gon: negative, as a distributed RC line's -1/R + s C/6
+                     # (mean of both directions: the kit's charge model is not reciprocal)
+    cfb: float       # fb to ground (the gate's fb side), on out
+    cnn: float       # inn to ground (the gate's inn side)
+    ci0: float       # in to ground, beside its branch
+    rbi: float       # in's latch branch: series resistance
+    cbi: float       # in's latch branch: capacitance behind it
+    co0: float       # out to ground, beside its branch
+    rbo: float       # out's latch branch: series resistance
+    cbo: float       # out's latch branch: capacitance behind it
+
+
+@dataclass
 class Level:
     """Small-signal parameters at one input level (SI units; rad/s for pm)."""
 
@@ -55,24 +76,34 @@ class Level:
     gb: float        # conductance at vbn, all blocks
     cb: float        # vbn to ground, all blocks, less cob
     cl: float = 2e-12  # the column load this level drives
+    cal: Cal | None = None  # teak_cal between fb and the pair's inn, where the top has it
 
-    def as_dict(self) -> dict[str, float]:
+    def as_dict(self) -> dict:
         return asdict(self)
 
+    @classmethod
+    def from_dict(cls, values: dict) -> "Level":
+        """A level as as_dict wrote it (model.json)."""
+        values = dict(values)
+        if values.get("cal") is not None:
+            values["cal"] = Cal(**values["cal"])
+        return cls(**values)
 
-def admittances(folder: Path) -> tuple[np.ndarray, dict[tuple[str, str], np.ndarray]]:
+
+def admittances(folder: Path, ports: tuple[str, ...] = PORTS,
+                sources: dict[str, str] = SOURCES) -> tuple[np.ndarray, dict[tuple[str, str], np.ndarray]]:
     """Frequencies and Y[port, source] from the y_<source>.txt files."""
     # Each port is driven through 1 F from its own source, so one AC run per
     # source is one column of Y; the source's own current is taken off.
     y: dict[tuple[str, str], np.ndarray] = {}
     freq = None
-    for source, name in SOURCES.items():
-        data = table(folder / f"y_{name}.txt", 3 * len(PORTS), least_rows=40)
+    for source, name in sources.items():
+        data = table(folder / f"y_{name}.txt", 3 * len(ports), least_rows=40)
         if freq is None:
             freq = data[:, 0]
         elif data.shape[0] != freq.shape[0] or not np.allclose(data[:, 0], freq):
             raise SpiceError(f"y_{name}.txt: frequencies differ from the other columns")
-        for k, port in enumerate(PORTS):
+        for k, port in enumerate(ports):
             if not np.allclose(data[:, 3 * k], freq):
                 raise SpiceError(f"y_{name}.txt: column {3 * k} is not the frequency")
             y[(port, source)] = -(data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2])
@@ -179,6 +210,89 @@ def level(freq: np.ndarray, y: dict, op: dict[str, float], cl: float) -> Level:
     bad = [name for name in positive if not getattr(found, name) > 0]
     if bad:
         raise SpiceError(f"block parameters not positive at in = {op['op_vin']:g} V: {', '.join(bad)}")
+    return found
+
+
+# teak_cal's ports in the order cal_ac.sp writes them, and the sources it drives
+CAL_PORTS = ("in", "fb", "inn", "out")
+CAL_SOURCES = {"in": "v_cin", "fb": "v_cfb", "inn": "v_cinn", "out": "v_cout"}
+BRANCH_TAU = (-10, -6, 401)  # latch branch time constant search, log10 s
+CAL_WORST = 0.02             # rms relative misfit allowed of each of teak_cal's fitted entries
+# the band over which the fitted entries are checked: below 10 kHz each DC
+# join's 1 MH takes a tenth of a latch input's admittance
+CAL_CHECK = (1e4, 1e8)
+
+
+def fit_branch(freq: np.ndarray, y: np.ndarray) -> tuple[float, float, float]:
+    """c0, r, c of Y(s) = s c0 + s c / (1 + s r c) over FIT_BAND: a capacitor
+    beside a resistor into a capacitor to ground.
+
+    The time constant r c by a grid search; for each, c0 and c by least
+    squares with each point's error relative to |Y|.
+    """
+    band = (freq >= FIT_BAND[0]) & (freq <= FIT_BAND[1])
+    s = 2j * np.pi * freq[band]
+    target = y[band]
+    weight = 1 / np.abs(target)
+    best = None
+    for tau in np.logspace(*BRANCH_TAU):
+        basis = np.column_stack([s, s / (1 + s * tau)]) * weight[:, None]
+        rows = np.concatenate([basis.real, basis.imag])
+        rhs = np.concatenate([(target * weight).real, (target * weight).imag])
+        (c0, c), *_ = np.linalg.lstsq(rows, rhs, rcond=None)
+        error = float(np.sum((rows @ np.array([c0, c]) - rhs) ** 2))
+        if best is None or error < best[0]:
+            best = (error, float(c0), float(c), float(tau))
+    assert best is not None
+    error, c0, c, tau = best
+    if not (c0 > 0 and c > 0) or tau <= 10 ** BRANCH_TAU[0] * 1.001 or tau >= 10 ** BRANCH_TAU[1] * 0.999:
+        raise SpiceError(f"no branch fits this admittance (c0 {c0:g} F, c {c:g} F, r c {tau:g} s)")
+    if np.sqrt(error / s.size) > CAL_WORST:
+        raise SpiceError(f"the branch fits its admittance only to {np.sqrt(error / s.size):.1%}")
+    return c0, tau / c, c
+
+
+def cal_admittance(cal: Cal, s: complex) -> np.ndarray:
+    """teak_cal's admittance matrix of the fitted elements, rows and columns in, fb, inn, out."""
+    bi = s * cal.cbi / (1 + s * cal.rbi * cal.cbi)
+    bo = s * cal.cbo / (1 + s * cal.rbo * cal.cbo)
+    return np.array([
+        [s * cal.ci0 + bi, 0, 0, 0],
+        [0, cal.gon + s * (cal.cfb + cal.cfn), -(cal.gon + s * cal.cfn), 0],
+        [0, -(cal.gon + s * cal.cfn), cal.gon + s * (cal.cnn + cal.cfn), 0],
+        [0, 0, 0, s * cal.co0 + bo],
+    ], dtype=complex)
+
+
+def cal_level(freq: np.ndarray, y: dict) -> Cal:
+    """teak_cal's elements from its admittances at one operating point; each
+    entry of the fitted matrix must match the measured one over CAL_CHECK."""
+    def cap(port: str, *sources: str) -> float:
+        return _cap(freq, sum(y[(port, source)] for source in sources))
+
+    gon = -float(y[("inn", "fb")][0].real)
+    if not gon > 0:
+        raise SpiceError(f"teak_cal's fb gate conductance {gon:g} S is not positive: the gate is not closed")
+    ci0, rbi, cbi = fit_branch(freq, y[("in", "in")])
+    co0, rbo, cbo = fit_branch(freq, y[("out", "out")])
+    found = Cal(gon=gon, cfn=-(cap("inn", "fb") + cap("fb", "inn")) / 2, cfb=cap("fb", "fb", "inn"), cnn=cap("inn", "inn", "fb"),
+                ci0=ci0, rbi=rbi, cbi=cbi, co0=co0, rbo=rbo, cbo=cbo)
+    negative = [name for name, value in asdict(found).items() if value < 0 and name != "cfn"]
+    if negative:
+        raise SpiceError(f"teak_cal's elements negative: {', '.join(negative)}")
+    band = (freq >= CAL_CHECK[0]) & (freq <= CAL_CHECK[1])
+    fitted = np.array([cal_admittance(found, 2j * np.pi * f) for f in freq[band]])
+    for i, port in enumerate(CAL_PORTS):
+        for j, source in enumerate(CAL_PORTS):
+            measured = y[(port, source)][band]
+            if fitted[0, i, j] != 0:
+                misfit = float(np.sqrt(np.mean(np.abs(fitted[:, i, j] - measured) ** 2 / np.abs(measured) ** 2)))
+            else:
+                # an entry the elements leave out must be small beside both pins' own
+                scale = np.minimum(np.abs(y[(port, port)][band]), np.abs(y[(source, source)][band]))
+                misfit = float(np.max(np.abs(measured) / scale))
+            if misfit > CAL_WORST:
+                raise SpiceError(f"teak_cal's Y[{port}, {source}] fits its elements only to {misfit:.1%}")
     return found
 
 

@@ -139,7 +139,7 @@ def loop(*paths):
         # signoff keeps each corner's run in a folder named after it
         if loop_path.parent.name != corner:
             raise SystemExit(f"{loop_path} is not from the model run's corner {corner}")
-        t = buffer.loop_gain(Level(**model["levels"]["1.0"]), frequency)
+        t = buffer.loop_gain(Level.from_dict(model["levels"]["1.0"]), frequency)
         colour = f"C{k // 2}"
         top.semilogx(frequency, gain_db, color=colour, label=corner)
         top.semilogx(frequency, 20 * np.log10(np.abs(t)), "--", color=colour)

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from model.extract import Curve, Level
+from model.extract import Cal, Curve, Level
 
 
 def one_pole(**change) -> Level:
@@ -28,3 +28,11 @@ def linear(gm: float, span: float = 0.5, points: int = 2001) -> Curve:
 def saturating(gm: float, limit: float, span: float = 0.5, points: int = 2001) -> Curve:
     x = np.linspace(-span, span, points)
     return Curve(x=x, i=np.clip(gm * x, -limit, limit))
+
+
+def faint_cal(**change) -> Cal:
+    """teak_cal's elements all but absent: a 10 mS fb gate with no capacitance,
+    latch branches of 1 GOhm into 1 aF."""
+    values = dict(gon=1e-2, cfn=0.0, cfb=0.0, cnn=0.0, ci0=0.0, rbi=1e9, cbi=1e-18, co0=0.0, rbo=1e9, cbo=1e-18)
+    values.update(change)
+    return Cal(**values)

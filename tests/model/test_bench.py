@@ -1,10 +1,12 @@
 """The model bench's load, variant and step deck."""
 
+import json
+
 import numpy as np
 import pytest
 
-from model import bench, buffer
-from tests.model.levels import one_pole
+from model import bench, buffer, extract
+from tests.model.levels import faint_cal, one_pole
 
 
 @pytest.mark.parametrize("text, value", [("8p", 8e-12), ("2pF", 2e-12), ("2e-12", 2e-12), (" 0.5n ", 0.5e-9), ("10f", 10e-15)])
@@ -71,3 +73,20 @@ def test_step_deck_holds_the_trimmed_top_in_reset(tmp_path):
             "ven en 0 0\nvlatch latch 0 0\nvt0 t0 0 0\n") in deck
     assert "vt4 t4 0 0\nvt5 t5 0 {vdd}\n" in deck
     assert f".include {bench.ROOT / 'netlist/teak_buffer_trim_analog.spice'}" in deck
+
+
+def test_a_level_with_teak_cal_reads_back_from_its_record():
+    level = one_pole(cal=faint_cal(gon=3.7e-3, cbi=0.2e-12))
+    again = extract.Level.from_dict(json.loads(json.dumps(level.as_dict())))
+    assert again == level and isinstance(again.cal, extract.Cal)
+    assert extract.Level.from_dict(one_pole().as_dict()).cal is None
+
+
+def test_the_trimmed_top_measures_teak_cal_on_its_own():
+    first = "\n".join(bench.FIRST["teak_buffer_trim"])
+    assert " teak_trim" in first and "teak_cal" not in first
+    assert bench.CAL == {"teak_buffer_trim"}
+    # the block run holds teak_cal's pins as the top wires them
+    top = (bench.ROOT / "netlist/teak_buffer_trim_analog.spice").read_text()
+    assert "xcal vdd vss pdb en latch in fb inn out cmp teak_cal\n" in top
+    assert "xcal vdd 0 pdb en latch in fb inn out cmp teak_cal\n" in (bench.spice.DECKS / "cal_ac.sp").read_text()

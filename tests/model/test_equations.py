@@ -1,10 +1,12 @@
 """Model equations."""
 
+from dataclasses import replace
+
 import numpy as np
 import pytest
 
 from model import buffer
-from tests.model.levels import linear, one_pole, saturating
+from tests.model.levels import faint_cal, linear, one_pole, saturating
 
 TAU = 50e-9   # Cc / gm1 of one_pole()
 
@@ -159,3 +161,55 @@ def test_input_noise_is_the_first_stage_alone_without_other_sources():
     assert np.all(louder > e)
     with pytest.raises(ValueError):
         buffer.input_noise(p, freq, e[:1], zero, zero)
+
+
+# ---- teak_cal between fb and the pair's inn -----------------------------------
+
+def test_faint_cal_leaves_the_follower_as_it_was():
+    base = one_pole(g1=2e-6, g2=20e-6, gm7=1e-3, rz=1e3, cin=0.2e-12, cfi=0.05e-12, cif=0.05e-12)
+    with_cal = replace(base, cal=faint_cal())
+    # the gate and the pair's 0.2 pF make a pole at 8 GHz
+    freq = np.logspace(3, 7, 9)
+    assert buffer.loop_gain(with_cal, freq) == pytest.approx(buffer.loop_gain(base, freq), rel=2e-3)
+    edges = [buffer.step(p, linear(p.gm1), linear(p.gm7), 0.9, 1.1) for p in (base, with_cal)]
+    times = [buffer.settle_time(edge.t, edge.vo) for edge in edges]
+    assert times[1] == pytest.approx(times[0], rel=2e-3)
+
+
+def test_the_pair_sees_out_through_the_fb_gate():
+    # inn holds only the gate's 10 kOhm to out and 1 pF (with the pair's own
+    # 0.2 pF): v(inn) / v(out) = gon / (gon + s 1.2 pF), and T reads v(inn)
+    p = one_pole(cin=0.2e-12, cal=faint_cal(gon=1e-4, cnn=1e-12))
+    for f in (1e5, 13.3e6, 1e8):
+        s = 2j * np.pi * f
+        x = np.linalg.solve(buffer.nodes(p, s), -buffer.fb_column(p, s))
+        assert x[buffer.INN] / x[buffer.OUT] == pytest.approx(1e-4 / (1e-4 + s * 1.2e-12), rel=1e-6)
+        assert buffer.loop_gain(p, np.array([f]))[0] == pytest.approx(-x[buffer.INN], rel=1e-9)
+
+
+def test_the_latch_branch_on_in_loads_the_source():
+    # in holds the source's 1 kOhm, cii and the branch (100 kOhm into 0.2 pF
+    # beside 0.05 pF), and the pair's gate draws nothing from it here, so the
+    # follower's gain changes by (1 + RS Y_base) / (1 + RS (Y_base + Y_branch))
+    base = one_pole()
+    p = replace(base, cal=faint_cal(ci0=0.05e-12, rbi=1e5, cbi=0.2e-12))
+    freq = np.array([1e5, 1 / (2 * np.pi * 1e5 * 0.2e-12), 1e8])
+    s = 2j * np.pi * freq
+    y_base = s * base.cii
+    y_branch = s * 0.05e-12 + s * 0.2e-12 / (1 + s * 1e5 * 0.2e-12)
+    expected = (1 + buffer.RS * y_base) / (1 + buffer.RS * (y_base + y_branch))
+    ratio = buffer.follower_gain(p, freq) / buffer.follower_gain(base, freq)
+    assert ratio == pytest.approx(expected, rel=1e-5)
+
+
+def test_the_step_capacitances_are_the_small_signal_ones():
+    # with the mirror instant and no tail transconductance, the closed
+    # network's d/ds is its capacitance matrix, which step() integrates
+    p = one_pole(pm=1e15, gmt=0.0, cx=0.03e-12, ccm=0.02e-12, cin=0.2e-12, cfi=0.05e-12, cif=0.04e-12,
+                 cff=0.1e-12, c23=0.2e-12, cob=0.03e-12,
+                 cal=faint_cal(gon=4e-3, cfn=-0.1e-12, cfb=0.5e-12, cnn=0.5e-12, ci0=0.04e-12,
+                               rbi=1e5, cbi=0.2e-12, co0=0.01e-12, rbo=1.1e5, cbo=0.2e-12))
+    n = buffer.size(p)
+    s0, s1 = 2j * np.pi * 1e3, 2j * np.pi * 2e3
+    slope = (buffer.closed(p, s1) - buffer.closed(p, s0)) / (s1 - s0)
+    assert slope.real == pytest.approx(buffer.capacitances(p)[:n, :n], abs=1e-18)

@@ -111,3 +111,58 @@ def test_own_includes_replace_the_decks_in_place():
     assert spice.own_includes(text, [".include h", ".include c"]) == "* t\n.include h\n.include c\nv1 a 0 1\n.end\n"
     with pytest.raises(SpiceError):
         spice.own_includes("* t\nv1 a 0 1\n.end\n", [".include h"])
+
+
+# ---- teak_cal's elements ------------------------------------------------------
+
+CAL = extract.Cal(gon=3.7e-3, cfn=-0.14e-12, cfb=0.49e-12, cnn=0.53e-12, ci0=0.04e-12,
+                  rbi=108e3, cbi=0.22e-12, co0=0.002e-12, rbo=109e3, cbo=0.21e-12)
+
+
+def cal_measured(cal: extract.Cal, freq: np.ndarray) -> dict:
+    """Y[port, source] as cal_ac.sp would give it for these elements."""
+    matrices = np.array([extract.cal_admittance(cal, 2j * np.pi * f) for f in freq])
+    return {(port, source): matrices[:, i, j]
+            for i, port in enumerate(extract.CAL_PORTS) for j, source in enumerate(extract.CAL_PORTS)}
+
+
+def test_branch_fit_recovers_a_known_branch():
+    freq = np.logspace(3, 9, 121)
+    s = 2j * np.pi * freq
+    found = extract.fit_branch(freq, s * 0.04e-12 + s * 0.22e-12 / (1 + s * 108e3 * 0.22e-12))
+    assert found == pytest.approx((0.04e-12, 108e3, 0.22e-12), rel=0.02)
+
+
+def test_branch_fit_refuses_a_bare_capacitor_or_resistor():
+    freq = np.logspace(3, 9, 121)
+    with pytest.raises(SpiceError):
+        extract.fit_branch(freq, 2j * np.pi * freq * 0.3e-12)
+    with pytest.raises(SpiceError):
+        extract.fit_branch(freq, np.full(freq.shape, 1e-5, dtype=complex))
+
+
+def test_cal_elements_from_their_admittances():
+    freq = np.logspace(3, 9, 121)
+    found = extract.cal_level(freq, cal_measured(CAL, freq))
+    for name in ("gon", "cfn", "cfb", "cnn", "rbi", "cbi", "rbo", "cbo"):
+        assert getattr(found, name) == pytest.approx(getattr(CAL, name), rel=0.02), name
+    assert found.ci0 == pytest.approx(CAL.ci0, rel=0.05)
+
+
+def test_an_open_gate_or_a_coupling_left_out_fails():
+    freq = np.logspace(3, 9, 121)
+    y = cal_measured(extract.Cal(**{**CAL.__dict__, "gon": 1e-12}), freq)
+    y[("inn", "fb")] = -y[("inn", "fb")]
+    with pytest.raises(SpiceError):
+        extract.cal_level(freq, y)
+    y = cal_measured(CAL, freq)
+    coupling = 2j * np.pi * freq * 0.1e-12   # in to inn, which the elements leave out
+    y[("in", "inn")] = y[("in", "inn")] - coupling
+    y[("inn", "in")] = y[("inn", "in")] - coupling
+    with pytest.raises(SpiceError):
+        extract.cal_level(freq, y)
+
+
+def test_missing_cal_tables_fail(tmp_path):
+    with pytest.raises(SpiceError):
+        bench.read_cal(tmp_path)

@@ -250,7 +250,7 @@ rows run whole calibrations on transistors with the logic acting.
 | start-up device current after start-up and wake | at most 0.5 uA | 1.6 pA | ss_hot | same | met |
 | untrimmed offset sigma, 30 samples | at most 2.5 mV | 1.56 mV | tt | same | met |
 | supply current, calibration done | at most 240 uA | 202.5 uA | tt | same | met |
-| model settling against transistors | at most 15% | 22.5% at tt, 20.4% at ff_cold, 3.2% at ss_hot; no fit at ss_cold | tt | model and same | open |
+| model settling against transistors | at most 15% | 1.37% | ss_cold | model and same | met |
 | input noise at 100 kHz (stretch) | at most 30 nV/rtHz | 26.1 nV/rtHz | ss_hot | same | met |
 | supply rejection at DC (stretch) | at least 60 dB | 83.9 dB | ss_hot | same | met |
 | logic through the stock OpenROAD flow: slack, violations | at least 0 ns, 0 | not run | | | open |
@@ -258,13 +258,10 @@ rows run whole calibrations on transistors with the logic acting.
 The same run plants a fault in the logic (`tests/faults/teak_sar_keeps_bit.patch`:
 every trial bit kept), which the logic bench catches (row logic_failures).
 The configuration ends `SIGNOFF OPEN`: open in `signoff/pending` are the
-two flow rows (no flow script yet), the drawing of teak_trim and teak_cal, and the
-model's agreement with the trimmed transistors: its block runs hold
-teak_trim and teak_cal inside the first stage, and the pair's form cannot
-carry the fb gate's on-resistance in the inverting path (no fit at ss_cold,
-12.3% misfit; 20 to 22% off at tt and ff_cold); with the gate as a node of
-its own the model fits at every corner but is still 22 to 25% off at tt and
-ff_cold (`notes/failures.md`). The
+two flow rows (no flow script yet) and the drawing of teak_trim and teak_cal.
+The model measures teak_cal on its own and carries its fb gate and its
+latch's two input branches as elements of their own (datasheet, "The
+trimmed top's teak_cal"; four earlier attempts in `notes/failures.md`). The
 trim's block runs (step, range, DNL over the corners; the mux's
 on-resistance and leakage; the latch) are in `notes/teak_trim.md` and
 `notes/teak_cal.md`; the whole-circuit runs of design review V1 and V3 in
@@ -283,8 +280,7 @@ limits in `signoff/teak_buffer.limits.toml`, plants the faults in
 and `signoff/teak_cs_x4.toml`, end `SIGNOFF PASS`;
 `signoff/teak_buffer_trim.toml` ends `SIGNOFF OPEN`, and is not signed off,
 with what `signoff/pending` (which `make test` prints) lists: the logic's
-flow rows, the drawing of teak_trim and teak_cal, and the model's agreement
-with the trimmed transistors.
+flow rows and the drawing of teak_trim and teak_cal.
 
 Each bench instantiates `dut`. `benches/top/teak_buffer.spice` defines it
 as the base top and comes first in every deck; the x4 and trim

@@ -214,6 +214,34 @@ its current Im = It/2 + m in strong inversion (Im0 = It/2 at rest). It is
 faster when the whole tail runs through xm2 (the fall) and slower as xm2
 turns off.
 
+### The trimmed top's teak_cal
+
+On `teak_buffer_trim` the pair's inn is not `fb` but teak_cal's `inn`,
+behind the closed fb gate, and teak_cal's latch hangs a 100 kOhm input
+branch on `in` and on `out`. The first stage is measured with teak_trim
+at the mid code on `s3` and `s4`; teak_cal is measured on its own
+(`model/decks/cal_ac.sp`: its pins `in`, `fb`, `inn` and `out` joined at DC
+to the level's voltage and driven one by one through 1 F, the logic lines as
+the reset holds them) and fitted to elements, each entry of its admittance
+matrix checked against the fit to 2% from 10 kHz to 100 MHz:
+
+```
+fb - inn:  Gon + s Cfn      the closed gate (Cfn < 0: a distributed RC line's -1/R + s C/6)
+fb, inn:   s Cfb, s Cnn     to ground, each side of the gate
+in:        s Ci0 + 1/Rbi to gi,  gi: s Cbi     the latch input on in
+out:       s Co0 + 1/Rbo to go,  go: s Cbo     the latch input on out
+```
+
+The unknowns add `inn`, `gi` and `go` (x = [vi, v1, vz, vo, vb, vn, vgi,
+vgo]); the pair's inn terms (Yn, Cif, and its own Cin and Cfi) move from
+`out` to `inn`, and the step's pair current is Ip(vi - vn). The loop is
+broken at the pair's inn gate, its own load kept on `inn`: T = -vn/vdrive.
+For the base and x4 tops that node is `out` and the equations are those
+above. teak_cal's resistors add no noise in the model. At tt: Gon 3.69 mS,
+Cfb 0.49 pF, Cnn 0.53 pF, Cfn -0.14 pF, Rbi and Rbo 108 kOhm, Cbi and Cbo
+0.22 pF (`signoff sim signoff/teak_buffer_trim.toml model --corner tt`,
+`model.json`).
+
 ### Agreement with the transistors
 
 Model against transistors at every CI corner (both from the CI run; the
@@ -446,10 +474,10 @@ teak_bcas, teak_ota and teak_cs extracted and teak_trim and teak_cal as
 schematics: residual offset at most 0.114 mV over 30 calibrations at tt and
 0.151 mV over five at every corner (limit 0.3 mV), drift 0.062 mV at -40 and
 125 C with the code found at 27 C (limit 0.5 mV), 44.5 us from `cal` to
-`done` at 1 MHz, 202.5 uA at tt with the calibration done. The trim blocks
-are not drawn, the logic has not been through the OpenROAD flow, and the
-model does not yet agree with the trimmed transistors within 15% at every
-corner (`signoff/pending`).
+`done` at 1 MHz, 202.5 uA at tt with the calibration done; the model's
+settling within 1.4% of the trimmed transistors' at every CI corner (the
+model with teak_cal's elements, above). The trim blocks are not drawn and
+the logic has not been through the OpenROAD flow (`signoff/pending`).
 
 ## Crossings
 

@@ -364,7 +364,36 @@ loop, so something else in it does (its latch's inputs on `in` and `out`
 are the candidates). At tt and ff_cold both the model's and the
 transistors' falling step pass the 0.2 mV band by a few tenths of a mV
 around 70 ns, so the settling figure moves by a fifth for a small
-difference in that ripple. The row stands in `signoff/pending`.
+difference in that ripple.
+
+Fifth attempt, kept. The cause, from scratch runs at tt (the model bench
+on copies of the cells with parts of teak_cal removed, and the follower's
+closed-loop AC on transistors beside the model's follower gain): the step's
+ripple follows the closed loop's gain from 5 to 30 MHz to a few tenths of a
+percent, and there the third attempt's model (teak_trim and teak_cal inside
+the first stage) read 0.6 to 2.3% over the transistors, hence its deeper
+fall. Each latch input is 100 kOhm into about 0.22 pF (corner 7 MHz),
+which a capacitance read at 1 MHz puts on `in` and on `out` whole, where
+near the loop's crossing the branch is nearly the resistor alone. With the
+latch's inputs removed from teak_cal (mux kept) the model read 1% under the
+transistors instead; with the mux replaced by a linear 250 Ohm and 0.95 pF
+the transistors' overshoot was much as with the real gate, and with that
+resistor shorted it was the untrimmed buffer's at 3 pF, so the gate's series
+resistance into the pair's inn, not its nonlinearity, is what the pair's
+form could not carry. The fourth attempt's loop and step code was not kept,
+so why it read 73.4 deg was not traced. Fix: teak_cal is measured on its
+own at its four signal pins (`model/decks/cal_ac.sp`, logic in reset) and
+fitted to the fb gate (its conductance, the capacitance on each side and
+the negative coupling of a distributed RC line) and to each latch input as
+a resistor into a capacitor (`extract.cal_level`, every entry checked to
+2% from 10 kHz to 100 MHz); the model carries `inn` and the two latch
+inputs' far ends as nodes of its own, and its loop is broken at the pair's
+inn gate with that gate's load kept on its node, which for the base and x4
+is `out`, as before. model_settle then read 0.05% at tt, 0.45% at ss_hot,
+1.37% at ss_cold and 0.37% at ff_cold, the model's phase margin 64.8 deg
+against the transistors' 64.7 at tt (`signoff sim
+signoff/teak_buffer_trim.toml model` at each corner); the base's figure is
+unchanged (2.159% at tt) and x4's 0.73% at tt.
 
 ## teak_trim: common mode, widths and the measured LSB
 
