@@ -162,34 +162,29 @@ module teak_sar_tb;
     safe = (en === 1'b0) && (latch === 1'b0) && (done === 1'b0) && (t === MID);
   endfunction
 
+  // |residual| at a code, and its least over the 64 codes
+  function automatic real error_at(input real v, input logic [5:0] code);
+    error_at = residual(v, code);
+    if (error_at < 0.0) error_at = -error_at;
+  endfunction
+
+  function automatic real least_error(input real v);
+    least_error = 1.0;
+    for (int c = 0; c < 64; c++)
+      if (error_at(v, c) < least_error) least_error = error_at(v, c);
+  endfunction
+
   // the code of least |residual|; a code within 1 nV of it ties
   function automatic bit best(input real v, input logic [5:0] code);
-    real e, emin;
-    emin = 1.0;
-    for (int c = 0; c < 64; c++) begin
-      e = residual(v, c);
-      if (e < 0.0) e = -e;
-      if (e < emin) emin = e;
-    end
-    e = residual(v, code);
-    if (e < 0.0) e = -e;
-    best = e <= emin + 1.0e-9;
+    best = error_at(v, code) <= least_error(v) + 1.0e-9;
   endfunction
 
   function automatic int tied(input real v);
-    real e, emin;
-    emin = 1.0;
+    real emin;
+    emin = least_error(v);
     tied = 0;
-    for (int c = 0; c < 64; c++) begin
-      e = residual(v, c);
-      if (e < 0.0) e = -e;
-      if (e < emin) emin = e;
-    end
-    for (int c = 0; c < 64; c++) begin
-      e = residual(v, c);
-      if (e < 0.0) e = -e;
-      if (e <= emin + 1.0e-9) tied++;
-    end
+    for (int c = 0; c < 64; c++)
+      if (error_at(v, c) <= emin + 1.0e-9) tied++;
   endfunction
 
   // at every clock, mid-period
