@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model.extract import Cal, Curve, Level
+from model.extract import CAL_NODES, Cal, Curve, Level, cal_elements
 
 _trapezoid = getattr(np, "trapezoid", None) or np.trapz
 
@@ -47,25 +47,17 @@ def gate_node(p: Level) -> int:
 
 def cal_stamps(cal: Cal) -> tuple[np.ndarray, np.ndarray]:
     """teak_cal's conductance and capacitance matrices over the eight nodes:
-    its fb pin is on out, its in and out pins on in and out."""
-    g, c = np.zeros((8, 8)), np.zeros((8, 8))
+    its fb and out pins are both on out, its in pin on in."""
+    node = {"in": IN, "fb": OUT, "inn": INN, "out": OUT, "gi": GI, "go": GO}
+    place = np.array([node[name] for name in CAL_NODES])
 
-    def between(m, a, b, value):
-        m[a, a] += value
-        m[b, b] += value
-        m[a, b] -= value
-        m[b, a] -= value
+    def spread(m: np.ndarray) -> np.ndarray:
+        full = np.zeros((8, 8))
+        np.add.at(full, (place[:, None], place[None, :]), m)
+        return full
 
-    between(g, OUT, INN, cal.gon)
-    between(c, OUT, INN, cal.cfn)
-    c[OUT, OUT] += cal.cfb + cal.co0
-    c[INN, INN] += cal.cnn
-    c[IN, IN] += cal.ci0
-    between(g, IN, GI, 1 / cal.rbi)
-    c[GI, GI] += cal.cbi
-    between(g, OUT, GO, 1 / cal.rbo)
-    c[GO, GO] += cal.cbo
-    return g, c
+    g, c = cal_elements(cal)
+    return spread(g), spread(c)
 
 
 def nodes(p: Level, s: complex) -> np.ndarray:

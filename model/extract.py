@@ -252,16 +252,39 @@ def fit_branch(freq: np.ndarray, y: np.ndarray) -> tuple[float, float, float]:
     return c0, tau / c, c
 
 
+# teak_cal's element nodes: its four pins, then the latch inputs' far ends
+CAL_NODES = (*CAL_PORTS, "gi", "go")
+
+
+def cal_elements(cal: Cal) -> tuple[np.ndarray, np.ndarray]:
+    """teak_cal's conductance and capacitance matrices over CAL_NODES."""
+    g, c = np.zeros((6, 6)), np.zeros((6, 6))
+    at = {name: k for k, name in enumerate(CAL_NODES)}
+
+    def between(m, a, b, value):
+        i, j = at[a], at[b]
+        m[i, i] += value
+        m[j, j] += value
+        m[i, j] -= value
+        m[j, i] -= value
+
+    between(g, "fb", "inn", cal.gon)
+    between(c, "fb", "inn", cal.cfn)
+    for node, value in (("fb", cal.cfb), ("inn", cal.cnn), ("in", cal.ci0), ("gi", cal.cbi),
+                        ("out", cal.co0), ("go", cal.cbo)):
+        c[at[node], at[node]] += value
+    between(g, "in", "gi", 1 / cal.rbi)
+    between(g, "out", "go", 1 / cal.rbo)
+    return g, c
+
+
 def cal_admittance(cal: Cal, s: complex) -> np.ndarray:
-    """teak_cal's admittance matrix of the fitted elements, rows and columns in, fb, inn, out."""
-    bi = s * cal.cbi / (1 + s * cal.rbi * cal.cbi)
-    bo = s * cal.cbo / (1 + s * cal.rbo * cal.cbo)
-    return np.array([
-        [s * cal.ci0 + bi, 0, 0, 0],
-        [0, cal.gon + s * (cal.cfb + cal.cfn), -(cal.gon + s * cal.cfn), 0],
-        [0, -(cal.gon + s * cal.cfn), cal.gon + s * (cal.cnn + cal.cfn), 0],
-        [0, 0, 0, s * cal.co0 + bo],
-    ], dtype=complex)
+    """teak_cal's admittance matrix at its pins (rows and columns as CAL_PORTS),
+    its two inner nodes eliminated."""
+    g, c = cal_elements(cal)
+    y = g + s * c
+    pins, inner = slice(0, len(CAL_PORTS)), slice(len(CAL_PORTS), None)
+    return y[pins, pins] - y[pins, inner] @ np.linalg.solve(y[inner, inner], y[inner, pins])
 
 
 def cal_level(freq: np.ndarray, y: dict) -> Cal:
