@@ -237,10 +237,11 @@ vgo]); the pair's inn terms (Yn, Cif, and its own Cin and Cfi) move from
 `out` to `inn`, and the step's pair current is Ip(vi - vn). The loop is
 broken at the pair's inn gate, its own load kept on `inn`: T = -vn/vdrive.
 For the base and x4 tops that node is `out` and the equations are those
-above. teak_cal's resistors add no noise in the model. At tt: Gon 3.69 mS,
-Cfb 0.49 pF, Cnn 0.53 pF, Cfn -0.14 pF, Rbi and Rbo 108 kOhm, Cbi and Cbo
-0.22 pF (`signoff sim signoff/teak_buffer_trim.toml model --corner tt`,
-`model.json`).
+above. teak_cal's resistors add no noise in the model. At tt and in =
+1.1 V: Gon 3.69 mS (4.96 mS at 1.0 V, 6.68 mS at 0.9 V), Cfb 0.49 pF, Cnn
+0.53 pF, Cfn -0.13 pF, Rbi and Rbo 108 kOhm, Cbi and Cbo 0.22 pF (fitted
+from the schematic of teak_cal; `signoff sim signoff/teak_buffer_trim.toml
+model --corner tt`, `model.json`).
 
 ### Agreement with the transistors
 
