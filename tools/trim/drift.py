@@ -69,6 +69,11 @@ def code_from(levels: dict[str, float], vdd: float) -> int:
     return code
 
 
+def tag(temp: int) -> str:
+    """A temperature as the hold deck names its offset: vos_m40_mv, vos_27_mv."""
+    return f"m{-temp}" if temp < 0 else f"{temp}"
+
+
 def hold_deck(header: Path, netlist: Path, code: int) -> str:
     """The same follower with the code held: the logic's view replaced by static lines."""
     if not 0 <= code < 2 ** BITS:
@@ -91,8 +96,8 @@ def hold_deck(header: Path, netlist: Path, code: int) -> str:
         ".control",
     ]
     for temp in HOLD_TEMPS:
-        tag = f"m{-temp}" if temp < 0 else f"{temp}"
-        lines += [f"option temp={temp}", "op", f"let vos_{tag}_mv = 1000*(v(out) - v(in))", f"print vos_{tag}_mv"]
+        lines += [f"option temp={temp}", "op", f"let vos_{tag(temp)}_mv = 1000*(v(out) - v(in))",
+                  f"print vos_{tag(temp)}_mv"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -115,9 +120,8 @@ def main() -> int:
     log = spice.run(deck, folder / "calibrate", "trim", [])
     found = spice.printed(log, names + ["vos_mv"], "calibrate/trim.log")
     code = code_from(found, vdd)
-    tags = [f"m{-t}" if t < 0 else f"{t}" for t in HOLD_TEMPS]
     held = spice.printed(spice.run(hold_deck(header, netlist, code), folder / "hold", "hold", []),
-                         [f"vos_{tag}_mv" for tag in tags], "hold/hold.log")
+                         [f"vos_{tag(temp)}_mv" for temp in HOLD_TEMPS], "hold/hold.log")
     if abs(held["vos_27_mv"] - found["vos_mv"]) > AGREE_MV:
         raise BenchError(f"the held code reads {held['vos_27_mv']:.4f} mV at 27 C against the calibration's "
                          f"{found['vos_mv']:.4f} mV: not the same sample")
