@@ -515,9 +515,10 @@ configuration (55 calibrations on transistors: 49 in the trim bench, one
 for the supply current, five in the drift bench). Eight end
 `SIGNOFF PASS`; `signoff/teak_buffer_trim.toml` ends `SIGNOFF OPEN` with
 what `signoff/pending` lists (its flow rows and the drawing of teak_trim
-and teak_cal): 19 of its 21 rows are met, model_settle among them (0.05% at
-tt, 0.45% at ss_hot, 1.37% at ss_cold, 0.37% at ff_cold), and its planted
-logic fault is caught.
+and teak_cal): 19 of its 21 rows are met, model_settle among them (the
+model against the transistors, four blocks extracted and teak_trim and
+teak_cal as schematics: 0.05% at tt, 0.45% at ss_hot, 1.37% at ss_cold,
+0.37% at ff_cold), and its planted logic fault is caught.
 
 In the run of `signoff/teak_buffer.toml`, 14 of 14 rows were met (the two
 stretch rows among them) and the three planted faults were caught.

@@ -392,8 +392,10 @@ inn gate with that gate's load kept on its node, which for the base and x4
 is `out`, as before. model_settle then read 0.05% at tt, 0.45% at ss_hot,
 1.37% at ss_cold and 0.37% at ff_cold, the model's phase margin 64.8 deg
 against the transistors' 64.7 at tt (`signoff sim
-signoff/teak_buffer_trim.toml model` at each corner); the base's figure is
-unchanged (2.159% at tt) and x4's 0.73% at tt.
+signoff/teak_buffer_trim.toml model` at each corner: the model against the
+transistors with the four base blocks extracted and teak_trim and teak_cal
+as schematics; the CI run read the same); the base's figure is unchanged
+(2.159% at tt) and x4's 0.73% at tt, all four blocks extracted.
 
 ## teak_trim: common mode, widths and the measured LSB
 
