@@ -509,7 +509,7 @@ SIGNOFF PASS teak_cs_x4: 5 passed; not applicable: lef, rebuilt, goals, faults
 SIGNOFF PASS teak_ota: 6 passed; not applicable: lef, rebuilt, goals
 ```
 
-`.ci/run` on a clean clone with an empty HOME ran all nine in 12 min 27 s
+`.ci/run` on a clean clone with an empty HOME ran all nine in 12 min 43 s
 on this machine's 8 cores, about 7 minutes of them in the trimmed variant's
 configuration (55 calibrations on transistors: 49 in the trim bench, one
 for the supply current, five in the drift bench). Eight end
