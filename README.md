@@ -192,7 +192,7 @@ itself after power-up. Its pins are the base's and four more:
 |---|---|---|
 | clk | input | calibration clock, 0 / vdd, 0.5 to 2 MHz (1 MHz in CI's benches) |
 | rst_n | input | logic reset from the system, active low, asynchronous; may be tied high |
-| cal | input | a rising edge starts a calibration |
+| cal | input | a rising edge starts a calibration; raise it no sooner than 6.1 us after vdd reaches its final value or `pd` falls, and one clock period more (below) |
 | done | output | high once the trim code is final |
 
 Blocks (`netlist/teak_buffer_trim.spice`, its transistors in
@@ -244,12 +244,18 @@ extracted, teak_trim and teak_cal as schematics; `notes/trim.md`).
 The logic needs no reset at power-up. Its flip-flops come up in any state,
 so teak_cal holds the logic's `pdb` (`lpdb`) low while `pd` is high, while
 vdd is under about 1.2 to 1.4 V (teak_cal's schematic over the corners,
-`notes/teak_cal.md`), and until the bias reference carries its
-current, and releases it a few microseconds later. The logic therefore
-starts from the safe state after every supply ramp, brown-out and wake,
-and `rst_n` can be tied high. `rst_n` remains a reset that the system can
-assert at any time: it clears the logic to the safe state at once and
-aborts a calibration in progress.
+`notes/teak_cal.md`), and until the bias reference carries its current, and
+releases it a few microseconds later. The logic therefore starts from the
+safe state after every supply ramp, brown-out and wake, and `rst_n` can be
+tied high. Raise `cal` no sooner than 6.1 us after vdd reaches its final
+value or `pd` falls, and one clock period more: the logic must see `cal` low
+at a clock edge after the clear ends. An edge raised while the clear lasts
+starts nothing, and `done` stays low. The 6.1 us is the longest release in
+the clear bench's runs at tt, ss_cold and ff_cold (ss_cold, a 1 us ramp: 7.1
+us from its start); after `pd` falls the clear was run at tt alone, where it
+ended 4.43 us after (`notes/trim.md`). `rst_n` remains a reset that the
+system can assert at any time: it clears the logic to the safe state at once
+and aborts a calibration in progress.
 
 The trimmed offset follows the supply. The trim's step is a ratio of vdd,
 flat over temperature, so a code found at one supply is worth more or less
@@ -272,7 +278,7 @@ rows run whole calibrations on transistors with the logic acting.
 | residual offset, 5 samples at each corner | at most 0.3 mV | 0.124 mV | ss_hot | same | met |
 | drift at -40 and 125 C with the code found at 27 C, 5 samples | at most 0.5 mV | 0.062 mV | tt | same | met |
 | calibration time, cal to done | at most 100 us | 44.5 us | every corner | same | met |
-| back to 0.1% after done | at most 2 us | 0.034 us | tt | same | met |
+| back to 0.1% after done | at most 2 us | 0.034 us on the part without mismatch | tt | same | met |
 | logic: mismatches against its model | 0 | 0 | Icarus | RTL | met |
 | logic: X or Z outputs in reset | 0 | 0 | Icarus | RTL | met |
 | open-loop DC gain | at least 66 dB | 74.2 dB | ss_hot | same | met |
@@ -285,7 +291,7 @@ rows run whole calibrations on transistors with the logic acting.
 | supply current, calibration done | at most 240 uA | 202.7 uA | tt | same | met |
 | model settling against transistors | at most 15% | 1.36% | ss_cold | model and same | met |
 | input noise at 100 kHz (stretch) | at most 30 nV/rtHz | 26.1 nV/rtHz | ss_hot | same | met |
-| supply rejection at DC (stretch) | at least 60 dB | 83.9 dB | ss_hot | same | met |
+| supply rejection at DC (stretch) | at least 60 dB | 83.9 dB at the mid code (reset state); a calibrated part's code lowers it, to 47 dB at codes 0 and 63 (`make trimsupply`'s coefficient, above) | ss_hot | same | met at the mid code; not met for codes more than 7 from mid |
 | logic through the stock OpenROAD flow: least setup, hold, recovery or removal slack at its slow and fast corners | at least 0 ns | 0.144 ns | hold, fast | routed layout | met |
 | logic through the stock OpenROAD flow: DRC and antenna violations | 0 | 0 | | routed layout | met |
 | the logic's clear released after the reference runs: 1 and 100 us ramps, brown-out to 0.4 V (own row) | at least 0 us | 2.78 us | ff_cold, brown-out | four blocks extracted, trim schematic | met |

@@ -478,7 +478,7 @@ schematics (they are not drawn yet).
 |---|---|---|
 | clk | input | calibration clock, 0 or vdd, 0.5 to 2 MHz |
 | rst_n | input | logic reset from the system, active low, asynchronous; may be tied high |
-| cal | input | a rising edge starts a calibration |
+| cal | input | a rising edge starts a calibration; raise it no sooner than 6.1 us after vdd reaches its final value or `pd` falls, and one clock period more ("Power-up and `rst_n`") |
 | done | output | high once the trim code is final |
 
 | parameter | value | run |
@@ -486,7 +486,7 @@ schematics (they are not drawn yet).
 | residual offset after a calibration | at most 0.114 mV over 30 samples at tt, 0.124 mV over five at every corner (limit 0.3 mV) | CI |
 | drift at -40 and 125 C, code found at 27 C | at most 0.062 mV (limit 0.5 mV) | CI |
 | calibration time | 44.5 clocks: 44.5 us at 1 MHz, 22.25 us at 2 MHz, 89.0 us at 0.5 MHz (limit 100 us) | CI; `make trimruns` (same netlists) |
-| back to 0.1% after `done` | at most 0.034 us (limit 2 us) | CI |
+| back to 0.1% after `done` | 0.034 us on the part without mismatch (limit 2 us) | CI |
 | supply current, calibration done | 202.7 uA at tt (limit 240 uA) | CI |
 | trimmed offset against the supply | -(code - 32) x 0.133 uV per mV of vdd moved since the calibration | `make trimsupply`, 80 samples (same netlists) |
 | the logic's clear after a ramp or brown-out | released 2.78 us or more after the reference current reaches half; at most 1.8% of vdd before | CI |
@@ -502,16 +502,22 @@ every code within one of the slow clock's (`make trimruns`, same netlists,
 calibration clock.
 
 **Power-up and `rst_n`.** The logic needs no reset at power-up. teak_cal
-holds the logic's `pdb` low while `pd` is high, while vdd is under about
-1.2 to 1.4 V, and until the bias reference carries its current, and
-releases it a few microseconds later. So every supply ramp, brown-out and
-wake leaves the logic in its safe state (mid code 100000, the loop closed
-through `fb`, `done` low), and a calibration starts only on a rising edge of
-`cal`. `rst_n` can be tied high. Driven low, it clears the logic to the
-same safe state at once with no clock edge, and a calibration that it
-interrupts ends without `done`. CI checks the clear after 1 us and 100 us
-ramps and a brown-out to 0.4 V at its four corners; the logic bench starts
-the logic from all ones and from 64 random states.
+holds the logic's `pdb` low while `pd` is high, while vdd is under about 1.2
+to 1.4 V, and until the bias reference carries its current, and releases it
+a few microseconds later. So every supply ramp, brown-out and wake leaves
+the logic in its safe state (mid code 100000, the loop closed through `fb`,
+`done` low), and a calibration starts only on a rising edge of `cal`. Raise
+`cal` no sooner than 6.1 us after vdd reaches its final value or `pd` falls,
+and one clock period more: the logic must see `cal` low at a clock edge
+after the clear ends. An edge raised while the clear lasts starts nothing,
+and `done` stays low. The 6.1 us is the longest release in the clear bench's
+runs at tt, ss_cold and ff_cold (ss_cold, a 1 us ramp: 7.1 us from its
+start); after `pd` falls the clear was run at tt alone, where it ended 4.43
+us after (`notes/trim.md`). `rst_n` can be tied high. Driven low, it clears
+the logic to the same safe state at once with no clock edge, and a
+calibration that it interrupts ends without `done`. CI checks the clear
+after 1 us and 100 us ramps and a brown-out to 0.4 V at its four corners;
+the logic bench starts the logic from all ones and from 64 random states.
 
 **Supply after a calibration.** The trim's step is a ratio of vdd, which
 keeps it flat over temperature, so a code's worth follows vdd while the
@@ -523,7 +529,10 @@ after one at 1.62 V, up to 0.673 and 0.739 mV at 1.98 V. Calibrate again
 whenever vdd has moved by more than 35 mV since the last calibration:
 within that, a code at either end of the range stays within the
 specification's 0.3 mV. These supply figures are from `make trimsupply`,
-on the same netlists.
+on the same netlists. As DC supply rejection this is 47 dB at codes 0 and
+63, under the specification's 60 dB stretch row for every code more than 7
+from mid (20 log10 of 1 / (|code - 32| x 0.133e-3)). CI's 83.9 dB is the
+mid code's figure.
 
 **The logic's flow.** From CI's flow bench (`flow/run.py`), on the routed
 layout with the flow's own extraction: `teak_sar` through the kit's stock
@@ -538,15 +547,18 @@ outputs.
 
 ## Crossings
 
-The crossings of the ranges (fast and hot at both supplies, sf hot, sf and fs,
-slow MOS with low R and C, fast MOS with high R and C) were run outside CI
-with `make crossings`, on the same netlists, all four blocks extracted.
-Every row held. The lowest gain
+The crossings of the ranges (fast and hot at both supplies, sf hot, sf and fs
+at 1.8 V and 27 C, slow MOS with low R and C, fast MOS with high R and C)
+were run outside CI with `make crossings`, on the same netlists, all four
+blocks extracted. Every row held. The lowest gain
 was 70.99 dB (ff, 1.62 V, 125 C, in = 1.1 V) and the slowest settling 74.1 ns
 (ff, 1.98 V, -40 C, R and C high). See `notes/crossings.md`. The x4 variant's loop and step at 2 and 8 pF
 were run at the same corners (`make crossings`): every locked row held;
 its lowest gain was 68.44 dB (ss_rclow_hot) and its slowest settling
-108.5 ns (ff_rchigh_cold, 2 pF).
+108.5 ns (ff_rchigh_cold, 2 pF). At fs, 1.62 V, 125 C the x4 variant's
+open-loop gain falls under 66 dB: 65.48 dB at in = 1.1 V, against 67.37 dB
+for the base and 66.82 dB for the trimmed top (one loop run each, outside
+the crossing set, `notes/crossings.md`).
 
 ## Sign-off
 

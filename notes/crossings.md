@@ -57,6 +57,26 @@ against 114 at L = 1.5 um) lowers A2 where its Vsd is least, out = 1.1 V
 at 1.62 V. The worst settling, 108.5 ns at ff_rchigh_cold into 2 pF, is
 under the 250 ns limit and the 150 ns x4 target.
 
+The skewed corners above are at 1.8 V and 27 C only. One loop run at fs,
+1.62 V, 125 C (not in `crossings/corners.toml`) for each top, on the
+netlists committed with this note:
+
+```
+signoff sim crossings/teak_buffer_x4.toml loop --corner fs_tt --at vdd=1.62 --at temp=125 --out build/x1/fs_lv_hot -j 2
+signoff sim crossings/teak_buffer.toml loop --corner fs_tt --at vdd=1.62 --at temp=125 --out build/x1/base -j 2
+signoff sim build/x1/trim_cross.toml loop --corner fs_tt --at vdd=1.62 --at temp=125 --out build/x1/trimfs -j 2
+```
+
+the last through a scratch configuration that includes
+`signoff/teak_buffer_trim.toml` and `crossings/corners.toml` (teak_trim and
+teak_cal as schematics, the other blocks extracted). The lowest A0, at
+in = 1.1 V: x4 65.48 dB, under the locked 66 dB (at in = 0.9 and 1.0 V
+69.25 and 68.07 dB; phase margin 70.1 deg at 8 pF, UGF 12.05 MHz); base
+67.37 dB; trimmed top 66.82 dB. As at ss_rclow_hot and ff_hot_lv, each
+lowest figure is at in = 1.1 V, where the CS device has the least Vsd. The
+specification's corners do not include skewed MOS, so the x4 figure misses
+no limit of the specification; the datasheet gives it in "Crossings".
+
 ## Headroom
 
 `make headroom` runs `benches/headroom.sp` at the four CI corners and at

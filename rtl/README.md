@@ -12,7 +12,7 @@ analog; `benches/logic.sh` runs it.
 | `clk` | in | calibration clock, 0.5 to 2 MHz (1 MHz in CI's benches) |
 | `rst_n` | in | logic reset from the system, active low, asynchronous; may be tied high |
 | `pdb` | in | power-down or reference not running (teak_cal's `lpdb`), active low, asynchronous: the same clear as `rst_n` |
-| `cal` | in | a rising edge starts a calibration; two synchroniser flops, then an edge detector |
+| `cal` | in | a rising edge starts a calibration; two synchroniser flops, then an edge detector; in the trimmed top raise it no sooner than 6.1 us after vdd reaches its final value or `pd` falls, and one clock period more (Safe states) |
 | `cmp` | in | teak_cal's latch, 1 when `out` > `in`; registered at the edge that ends the decide clock |
 | `en` | out | high: integrate and decide (teak_cal puts `inn` on `in`) |
 | `latch` | out | high: the decide clock |
@@ -70,8 +70,14 @@ The flip-flops power up in any state. You do not need `rst_n` for that:
 teak_cal holds `pdb` low while `pd` is high, while vdd is under about 1.2 to
 1.4 V, and until the bias reference carries its current, and releases it a
 few microseconds later, so the logic always starts from the safe state and
-`rst_n` can be tied high. `rst_n` stays as a reset that the system can
-assert at any time. The circuit and its runs are in `notes/teak_cal.md` and
+`rst_n` can be tied high. Raise `cal` no sooner than 6.1 us after vdd
+reaches its final value or `pd` falls, and one clock period more, so that a
+clock edge sees `cal` low after the clear ends. An edge raised while the
+clear lasts starts nothing, and `done` stays low. The 6.1 us is the longest
+release in the clear bench's runs at tt, ss_cold and ff_cold (ss_cold, a 1
+us ramp); after `pd` falls the clear was run at tt alone, where it ended
+4.43 us after. `rst_n` stays as a reset that the system can assert at any
+time. The circuit and its runs are in `notes/teak_cal.md` and
 `notes/trim.md`.
 
 ## Synthesis
