@@ -251,11 +251,11 @@ tied high. Raise `cal` no sooner than 6.1 us after vdd reaches its final
 value or `pd` falls, and one clock period more: the logic must see `cal` low
 at a clock edge after the clear ends. An edge raised while the clear lasts
 starts nothing, and `done` stays low. The 6.1 us is the longest release in
-the clear bench's runs at tt, ss_cold and ff_cold (ss_cold, a 1 us ramp: 7.1
-us from its start); after `pd` falls the clear was run at tt alone, where it
-ended 4.43 us after (`notes/trim.md`). `rst_n` remains a reset that the
-system can assert at any time: it clears the logic to the safe state at once
-and aborts a calibration in progress.
+the clear bench's runs at tt, ss_cold and ff_cold, on the same netlists as
+CI's (ss_cold, a 1 us ramp: 7.1 us from its start); after `pd` falls the
+clear was run at tt alone, where it ended 4.43 us after (`notes/trim.md`).
+`rst_n` remains a reset that the system can assert at any time: it clears
+the logic to the safe state at once and aborts a calibration in progress.
 
 The trimmed offset follows the supply. The trim's step is a ratio of vdd,
 flat over temperature, so a code found at one supply is worth more or less

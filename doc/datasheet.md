@@ -511,13 +511,14 @@ the logic in its safe state (mid code 100000, the loop closed through `fb`,
 and one clock period more: the logic must see `cal` low at a clock edge
 after the clear ends. An edge raised while the clear lasts starts nothing,
 and `done` stays low. The 6.1 us is the longest release in the clear bench's
-runs at tt, ss_cold and ff_cold (ss_cold, a 1 us ramp: 7.1 us from its
-start); after `pd` falls the clear was run at tt alone, where it ended 4.43
-us after (`notes/trim.md`). `rst_n` can be tied high. Driven low, it clears
-the logic to the same safe state at once with no clock edge, and a
-calibration that it interrupts ends without `done`. CI checks the clear
-after 1 us and 100 us ramps and a brown-out to 0.4 V at its four corners;
-the logic bench starts the logic from all ones and from 64 random states.
+runs at tt, ss_cold and ff_cold, on the same netlists (ss_cold, a 1 us ramp:
+7.1 us from its start); after `pd` falls the clear was run at tt alone,
+where it ended 4.43 us after (`notes/trim.md`). `rst_n` can be tied high.
+Driven low, it clears the logic to the same safe state at once with no clock
+edge, and a calibration that it interrupts ends without `done`. CI checks
+the clear after 1 us and 100 us ramps and a brown-out to 0.4 V at its four
+corners; the logic bench starts the logic from all ones and from 64 random
+states.
 
 **Supply after a calibration.** The trim's step is a ratio of vdd, which
 keeps it flat over temperature, so a code's worth follows vdd while the
@@ -558,7 +559,8 @@ its lowest gain was 68.44 dB (ss_rclow_hot) and its slowest settling
 108.5 ns (ff_rchigh_cold, 2 pF). At fs, 1.62 V, 125 C the x4 variant's
 open-loop gain falls under 66 dB: 65.48 dB at in = 1.1 V, against 67.37 dB
 for the base and 66.82 dB for the trimmed top (one loop run each, outside
-the crossing set, `notes/crossings.md`).
+the crossing set, `notes/crossings.md`; the trimmed top with teak_trim and
+teak_cal as schematics, the other blocks extracted).
 
 ## Sign-off
 

@@ -67,9 +67,10 @@ signoff sim crossings/teak_buffer.toml loop --corner fs_tt --at vdd=1.62 --at te
 signoff sim build/x1/trim_cross.toml loop --corner fs_tt --at vdd=1.62 --at temp=125 --out build/x1/trimfs -j 2
 ```
 
-the last through a scratch configuration that includes
-`signoff/teak_buffer_trim.toml` and `crossings/corners.toml` (teak_trim and
-teak_cal as schematics, the other blocks extracted). The lowest A0, at
+the last through a scratch configuration, not committed, whose two lines
+are `include = ["signoff/teak_buffer_trim.toml", "crossings/corners.toml"]`
+and `name = "teak_buffer_trim_crossings"` (teak_trim and teak_cal as
+schematics, the other blocks extracted). The lowest A0, at
 in = 1.1 V: x4 65.48 dB, under the locked 66 dB (at in = 0.9 and 1.0 V
 69.25 and 68.07 dB; phase margin 70.1 deg at 8 pF, UGF 12.05 MHz); base
 67.37 dB; trimmed top 66.82 dB. As at ss_rclow_hot and ff_hot_lv, each

@@ -70,15 +70,14 @@ The flip-flops power up in any state. You do not need `rst_n` for that:
 teak_cal holds `pdb` low while `pd` is high, while vdd is under about 1.2 to
 1.4 V, and until the bias reference carries its current, and releases it a
 few microseconds later, so the logic always starts from the safe state and
-`rst_n` can be tied high. Raise `cal` no sooner than 6.1 us after vdd
-reaches its final value or `pd` falls, and one clock period more, so that a
-clock edge sees `cal` low after the clear ends. An edge raised while the
-clear lasts starts nothing, and `done` stays low. The 6.1 us is the longest
-release in the clear bench's runs at tt, ss_cold and ff_cold (ss_cold, a 1
-us ramp); after `pd` falls the clear was run at tt alone, where it ended
-4.43 us after. `rst_n` stays as a reset that the system can assert at any
-time. The circuit and its runs are in `notes/teak_cal.md` and
-`notes/trim.md`.
+`rst_n` can be tied high. In the trimmed top, raise `cal` no sooner than 6.1
+us after vdd reaches its final value or `pd` falls, and one clock period
+more for the synchroniser rule above; an edge that breaks it starts nothing,
+and `done` stays low. The 6.1 us is the longest release in the clear bench's
+runs at tt, ss_cold and ff_cold (ss_cold, a 1 us ramp); after `pd` falls the
+clear was run at tt alone, where it ended 4.43 us after. `rst_n` stays as a
+reset that the system can assert at any time. The circuit and its runs are
+in `notes/teak_cal.md` and `notes/trim.md`.
 
 ## Synthesis
 
