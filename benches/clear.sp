@@ -1,4 +1,4 @@
-* clear bench: the logic's pdb (teak_cal's lpdb) through a supply ramp or a brown-out
+* clear bench: the logic's pdb (teak_cal's lpdb) through a supply ramp, a brown-out or a wake from pd
 
 * the trimmed top's transistors and the leaf blocks, of which the configuration
 * replaces those it lists; the logic lines held as its reset state drives them
@@ -14,22 +14,27 @@
 .param cload=2p
 
 * supply ramps from zero in tramp; with brown=1 it then falls to vlow in 1 us
-* 20 us after the ramp, stays there for thold and ramps back in tramp
+* 20 us after the ramp, stays there for thold and ramps back in tramp; with
+* wake=1 (and brown=0) pd is high from the start and falls in 10 ns 20 us after
+* the ramp, vdd steady
 .param tramp=1u
 .param brown=0
+.param wake=0
 .param vlow=0.4
 .param thold=10u
 .param tdown={tramp+20u}
 .param tback={tdown+1u+thold}
-.param tstop={brown*tback+tramp+30u}
+.param twake={wake*tdown}
+.param tstop={brown*tback+twake+tramp+30u}
 .param vbottom={vdd-brown*(vdd-vlow)}
 vdd vdd 0 pwl(0 0 {tramp} {vdd} {tdown} {vdd} {tdown+1u} {vbottom} {tback} {vbottom} {tback+tramp} {vdd})
-vpd pd 0 0
+vpd pd 0 pwl(0 {wake*vdd} {tdown} {wake*vdd} {tdown+10n} 0)
 
-* the start of the event under test (the ramp, or the fall) and of the ramp
-* that ends it, and brown, reach the measures as voltages
-vtfrom tfrom 0 {brown*tdown}
-vtorig torig 0 {brown*tback}
+* the start of the event under test (the ramp, the fall or the fall of pd) and
+* of the ramp that ends it (or of pd's fall), and brown, reach the measures as
+* voltages
+vtfrom tfrom 0 {brown*tdown+twake}
+vtorig torig 0 {brown*tback+twake}
 vbrown brownv 0 {brown}
 
 * follower held at 1.0 V

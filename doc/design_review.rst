@@ -198,7 +198,7 @@ assembled), and W7 and W8 belong to the x4 macro and its datasheet.
      - the logic bench runs once more on the flow's routed netlist with the kit's functional cell models in Icarus
      - ``make gatesim`` (``notes/flow.md``): failures 0, unknown outputs 0, the cases that set the RTL's own registers left out; a copy of the netlist with ``t[0]`` and ``t[1]`` swapped gave 524 failures
    * - X1
-     - trim documents: supply rejection called met at every code, no wait before ``cal``, settling after ``done`` and skewed crossings claimed past their runs
+     - trim documents: supply rejection met at every code, ``cal`` wait missing then ramps-only, settling after ``done`` and skewed crossings overstated
      - low
      - documents narrowed
-     - ``make trimsupply``'s coefficient; clear bench ``t_line_us``; fs 1.62 V 125 C loops (``notes/crossings.md``)
+     - ``make trimsupply``'s coefficient; clear ``t_line_us`` on ramps, ``pd`` wakes, ss_cold samples; fs 1.62 V 125 C loops

@@ -192,7 +192,7 @@ itself after power-up. Its pins are the base's and four more:
 |---|---|---|
 | clk | input | calibration clock, 0 / vdd, 0.5 to 2 MHz (1 MHz in CI's benches) |
 | rst_n | input | logic reset from the system, active low, asynchronous; may be tied high |
-| cal | input | a rising edge starts a calibration; raise it no sooner than 6.1 us after vdd reaches its final value or `pd` falls, and one clock period more (below) |
+| cal | input | a rising edge starts a calibration; raise it no sooner than 7.4 us after vdd reaches its final value or `pd` falls, and one clock period more (below) |
 | done | output | high once the trim code is final |
 
 Blocks (`netlist/teak_buffer_trim.spice`, its transistors in
@@ -247,13 +247,15 @@ vdd is under about 1.2 to 1.4 V (teak_cal's schematic over the corners,
 `notes/teak_cal.md`), and until the bias reference carries its current, and
 releases it a few microseconds later. The logic therefore starts from the
 safe state after every supply ramp, brown-out and wake, and `rst_n` can be
-tied high. Raise `cal` no sooner than 6.1 us after vdd reaches its final
+tied high. Raise `cal` no sooner than 7.4 us after vdd reaches its final
 value or `pd` falls, and one clock period more: the logic must see `cal` low
 at a clock edge after the clear ends. An edge raised while the clear lasts
-starts nothing, and `done` stays low. The 6.1 us is the longest release in
-the clear bench's runs at tt, ss_cold and ff_cold, on the same netlists as
-CI's (ss_cold, a 1 us ramp: 7.1 us from its start); after `pd` falls the
-clear was run at tt alone, where it ended 4.43 us after (`notes/trim.md`).
+starts nothing, and `done` stays low. The 7.4 us is the longest release in
+the clear bench's runs on the same netlists as CI's: after 1 us and 100 us
+supply ramps at tt, ss_cold and ff_cold without mismatch (longest 6.1 us,
+ss_cold, a 1 us ramp), and after `pd` falls at tt, ss_hot, ss_cold and
+ff_cold and on ten fixed-seed mismatch samples at ss_cold (longest 7.39 us,
+one of the samples; `notes/trim.md`).
 `rst_n` remains a reset that the system can assert at any time: it clears
 the logic to the safe state at once and aborts a calibration in progress.
 
@@ -387,7 +389,7 @@ python3 -m tools.gmid.lookup nfet_01v8_lvt --corner tt --temp 27 --l 3 --gmid 12
 | `netlist/` | SPICE, one block a file; `teak_buffer.spice`, `teak_buffer_x4.spice` and `teak_buffer_trim.spice` (with `teak_buffer_trim_analog.spice`) are the tops; `teak_sar.spice` is the logic's view for ngspice; every file is hand-written but `teak_cs_x4.spice` and `teak_trim.spice`, typed out by the scripts of the same name beside them |
 | `rtl/` | the calibration logic in SystemVerilog and its Icarus bench (`tb/`) |
 | `benches/` | plain ngspice decks, one a bench, and `logic.sh`, the logic bench; `top/`, the three definitions of `dut` |
-| `blockruns/` | configurations of the trim's block runs and its supply runs, for `make trimruns` and `make trimsupply` |
+| `blockruns/` | configurations of the trim's block runs and its supply runs, for `make trimruns` and `make trimsupply`, and of its wake runs (`trim_wake.toml`, commands in `notes/trim.md`) |
 | `flow/` | the logic through the stock OpenROAD flow: its config, SDC, pin constraints, timing hooks, `run.py` (the flow bench) and `gatesim.sh` |
 | `signoff/` | the sign-off configurations (the whole buffer, the x4 variant, the macro, and each drawn block), the locked limits of the buffer and its two variants, and `pending` |
 | `crossings/` | the crossing corners (`corners.toml`) and the two variants' crossing configurations, for `make crossings` |

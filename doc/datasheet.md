@@ -478,7 +478,7 @@ schematics (they are not drawn yet).
 |---|---|---|
 | clk | input | calibration clock, 0 or vdd, 0.5 to 2 MHz |
 | rst_n | input | logic reset from the system, active low, asynchronous; may be tied high |
-| cal | input | a rising edge starts a calibration; raise it no sooner than 6.1 us after vdd reaches its final value or `pd` falls, and one clock period more ("Power-up and `rst_n`") |
+| cal | input | a rising edge starts a calibration; raise it no sooner than 7.4 us after vdd reaches its final value or `pd` falls, and one clock period more ("Power-up and `rst_n`") |
 | done | output | high once the trim code is final |
 
 | parameter | value | run |
@@ -507,13 +507,15 @@ to 1.4 V, and until the bias reference carries its current, and releases it
 a few microseconds later. So every supply ramp, brown-out and wake leaves
 the logic in its safe state (mid code 100000, the loop closed through `fb`,
 `done` low), and a calibration starts only on a rising edge of `cal`. Raise
-`cal` no sooner than 6.1 us after vdd reaches its final value or `pd` falls,
+`cal` no sooner than 7.4 us after vdd reaches its final value or `pd` falls,
 and one clock period more: the logic must see `cal` low at a clock edge
 after the clear ends. An edge raised while the clear lasts starts nothing,
-and `done` stays low. The 6.1 us is the longest release in the clear bench's
-runs at tt, ss_cold and ff_cold, on the same netlists (ss_cold, a 1 us ramp:
-7.1 us from its start); after `pd` falls the clear was run at tt alone,
-where it ended 4.43 us after (`notes/trim.md`). `rst_n` can be tied high.
+and `done` stays low. The 7.4 us is the longest release in the clear bench's
+runs on the same netlists: after 1 us and 100 us supply ramps at tt, ss_cold
+and ff_cold without mismatch (longest 6.1 us, ss_cold, a 1 us ramp), and
+after `pd` falls at tt, ss_hot, ss_cold and ff_cold and on ten fixed-seed
+mismatch samples at ss_cold (longest 7.39 us, one of the samples;
+`notes/trim.md`). `rst_n` can be tied high.
 Driven low, it clears the logic to the same safe state at once with no clock
 edge, and a calibration that it interrupts ends without `done`. CI checks
 the clear after 1 us and 100 us ramps and a brown-out to 0.4 V at its four

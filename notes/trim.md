@@ -93,7 +93,8 @@ once and that a calibration follows (`rtl/README.md`).
 held as its reset state drives them and 50 fF on `lpdb`, a follower at
 1.0 V into 2 pF. vdd ramps from 0 in `{tramp}`. With `brown=1` it then falls
 from vdd to 0.4 V in 1 us, 20 us after the ramp, stays there for 10 us and
-ramps back in `{tramp}`. The reference current is read as in the wake bench,
+ramps back in `{tramp}`. With `wake=1` it holds `pd` high and drops it
+later ("After a wake from `pd`", below). The reference current is read as in the wake bench,
 across xmn1's sense resistor at `ref_sense`. The bench prints, from the start
 of the ramp (or, in a brown-out, of the ramp back):
 
@@ -158,11 +159,6 @@ the delay node left off `lpdb`'s gate, so `lpdb` follows `pdb` alone) is
 caught there: every one of the 16 runs reads a negative margin, down to
 -166 us.
 
-After a wake at tt (a scratch copy of the deck with `pd` high from 1 to
-20 us, vdd steady), the reference current reached half its final value
-0.17 us after `pd` fell and `lpdb` rose 4.43 us after it. `lpdb` stayed
-under 4 nV while `pd` was high.
-
 The clear's cost at tt, from the same deck of `signoff sim
 signoff/teak_buffer_trim.toml trim --corner tt` run with and without the
 clear in a scratch copy (`lpdb` tied to `pdb`): supply current 202.732
@@ -173,6 +169,38 @@ The same command's 30 samples read 0.114 mV at worst and its first five
 59.169 ns, `... model --corner tt` 0.041%, and `... trim_noclk --corner tt`
 came up as a follower 0.047 mV from `in`, 1.024 us after the ramp (1.019 us
 with `lpdb` tied to `pdb`), `en` and `done` at 0 V, the code 100000.
+
+### After a wake from `pd`
+
+With `wake=1` the same deck holds `pd` high from the start, ramps vdd in
+1 us and drops `pd` (10 ns edge) 20 us after the ramp, vdd steady; its
+figures then count from the fall of `pd`. CI does not run this case. The
+four corners without mismatch, and ten fixed-seed mismatch samples (seeds 1
+to 10) at ss_cold under the one row of `blockruns/trim_wake.toml`, on the
+same netlists as the ramp table above:
+
+```
+signoff sim signoff/teak_buffer_trim.toml clear --corner tt,ss_hot,ss_cold,ff_cold --at tramp=1u --at brown=0 --at wake=1 --out build/wake/nominal -j 2
+signoff sim blockruns/trim_wake.toml clear --corner ss_cold --samples 10 --at tramp=1u --at brown=0 --at wake=1 --out build/wake/ss_cold_mc -j 2
+```
+
+| corner | t_ref_us | t_line_us | t_margin_us | line_max_rel |
+|---|---|---|---|---|
+| tt | 0.176 | 4.441 | 4.265 | 0.0001 |
+| ss_hot | 0.297 | 5.096 | 4.800 | 0.0001 |
+| ss_cold | 0.252 | 6.833 | 6.581 | 0.0001 |
+| ff_cold | 0.109 | 3.718 | 3.609 | 0.0001 |
+| ss_cold, 10 samples | 0.250 to 0.255 | 6.438 to 7.393 (sigma 0.31) | 6.185 to 7.142 | 0.0001 at most |
+
+The longest release is 7.393 us, sample 6 (seed 6) at ss_cold, and the
+mismatch spreads it by 0.96 us over the ten. That is longer than any ramp
+above, whose longest is 6.107 us after the end of the ramp (ss_cold, 1 us
+ramp, no mismatch). The documents' wait before `cal`, 7.4 us after vdd
+reaches its final value or `pd` falls and one clock period more, is this
+longest release; the ramps ran without mismatch samples, and the wake's only
+hot corner is ss_hot (ff at 125 C was not run). `lpdb` stayed under 4 nV
+while `pd` was high (3.4 nV at most from 0.5 us after the ramp to the fall
+of `pd`, tt, read from the tt run's deck with one measure added).
 
 ## Calibration clock (design review W3)
 

@@ -12,7 +12,7 @@ analog; `benches/logic.sh` runs it.
 | `clk` | in | calibration clock, 0.5 to 2 MHz (1 MHz in CI's benches) |
 | `rst_n` | in | logic reset from the system, active low, asynchronous; may be tied high |
 | `pdb` | in | power-down or reference not running (teak_cal's `lpdb`), active low, asynchronous: the same clear as `rst_n` |
-| `cal` | in | a rising edge starts a calibration; two synchroniser flops, then an edge detector; in the trimmed top raise it no sooner than 6.1 us after vdd reaches its final value or `pd` falls, and one clock period more (Safe states) |
+| `cal` | in | a rising edge starts a calibration; two synchroniser flops, then an edge detector; in the trimmed top raise it no sooner than 7.4 us after vdd reaches its final value or `pd` falls, and one clock period more (Safe states) |
 | `cmp` | in | teak_cal's latch, 1 when `out` > `in`; registered at the edge that ends the decide clock |
 | `en` | out | high: integrate and decide (teak_cal puts `inn` on `in`) |
 | `latch` | out | high: the decide clock |
@@ -70,14 +70,15 @@ The flip-flops power up in any state. You do not need `rst_n` for that:
 teak_cal holds `pdb` low while `pd` is high, while vdd is under about 1.2 to
 1.4 V, and until the bias reference carries its current, and releases it a
 few microseconds later, so the logic always starts from the safe state and
-`rst_n` can be tied high. In the trimmed top, raise `cal` no sooner than 6.1
+`rst_n` can be tied high. In the trimmed top, raise `cal` no sooner than 7.4
 us after vdd reaches its final value or `pd` falls, and one clock period
 more for the synchroniser rule above; an edge that breaks it starts nothing,
-and `done` stays low. The 6.1 us is the longest release in the clear bench's
-runs at tt, ss_cold and ff_cold (ss_cold, a 1 us ramp); after `pd` falls the
-clear was run at tt alone, where it ended 4.43 us after. `rst_n` stays as a
-reset that the system can assert at any time. The circuit and its runs are
-in `notes/teak_cal.md` and `notes/trim.md`.
+and `done` stays low. The 7.4 us is the longest release in the clear bench's
+runs: after supply ramps at tt, ss_cold and ff_cold without mismatch (6.1
+us, ss_cold), and after `pd` falls at tt, ss_hot, ss_cold and ff_cold and on
+ten fixed-seed mismatch samples at ss_cold (7.39 us, one of the samples).
+`rst_n` stays as a reset that the system can assert at any time. The
+circuit and its runs are in `notes/teak_cal.md` and `notes/trim.md`.
 
 ## Synthesis
 
