@@ -94,9 +94,10 @@ held as its reset state drives them and 50 fF on `lpdb`, a follower at
 1.0 V into 2 pF. vdd ramps from 0 in `{tramp}`. With `brown=1` it then falls
 from vdd to 0.4 V in 1 us, 20 us after the ramp, stays there for 10 us and
 ramps back in `{tramp}`. With `wake=1` it holds `pd` high and drops it
-later ("After a wake from `pd`", below). The reference current is read as in the wake bench,
-across xmn1's sense resistor at `ref_sense`. The bench prints, from the start
-of the ramp (or, in a brown-out, of the ramp back):
+later ("After a wake from `pd`", below). The reference current is read as in
+the wake bench, across xmn1's sense resistor at `ref_sense`. The bench
+prints, from the start of the ramp (or, in a brown-out, of the ramp back;
+after a wake, of the fall of `pd`):
 
 | figure | meaning |
 |---|---|
